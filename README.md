@@ -104,10 +104,10 @@ are not built yet and stop with an error.
 | Icarus Verilog 13 (iverilog, vvp, ivlng) | the controller inside the conversion bench |
 | xschem | netlists of the leaf blocks |
 | Yosys with read_slang | synthesis check of the controller |
-| Python 3 with pytest | the trim bench, the schematic generators and the tests |
+| Python 3 with pytest and the klayout module | the trim bench, the schematic generators, the layout rule checks and the tests |
 | IHP SG13G2 PDK under `PDK_ROOT` | device models and standard cells |
 
-`.ci/run` installs pytest into `build/venv` and checks that the other tools are present.
+`.ci/run` installs pytest and klayout into `build/venv` and checks that the other tools are present.
 
 ## Sign-off
 
