@@ -5,7 +5,7 @@ COSIM := build/sim/alkor_ctrl_cosim.vvp
 CONFIG := signoff/alkor.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
-BENCHES := conv ota_ac stb startup trim comp trimdir
+BENCHES := conv lin ota_ac stb startup trim comp trimdir calleak
 
 .PHONY: all netlist rtl typ corners mc check test signoff layout pex model cal datasheet clean
 

@@ -38,7 +38,10 @@ xtop vinp vinn clk rst_n cal_en outp outn cal trim4 trim3 trim2 trim1 trim0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 save vsupply#branch vrefsrc#branch valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 overrange
+save v(outp) v(outn) v(xtop.xmod.vgp) v(xtop.xmod.vgn) v(xtop.bit)
 tran 2n 82.5u
 
 meas tran tvalid when v(valid)=0.5 rise=1
@@ -63,5 +66,15 @@ echo "count_ideal = $&ideal"
 echo "count_error = $&count_error"
 echo "idd_ua = $&idd_ua"
 echo "valid_us = $&tvalid_us"
+
+* integrator state and bit for the corrected count (conv_post.py)
+echo "count = $&count" > conv_count.txt
+echo "count_ideal = $&ideal" >> conv_count.txt
+let outp = v(outp)
+let outn = v(outn)
+let vgp = v(xtop.xmod.vgp)
+let vgn = v(xtop.xmod.vgn)
+let bit = v(xtop.bit)
+wrdata conv.dat outp outn vgp vgn bit valid
 .endc
 .end

@@ -17,17 +17,8 @@ Rt0 trim0 0 1k
 
 Xota vgp vgn outp outn outp outn vcm ibias_p ibias_n trim4 trim3 trim2 trim1 trim0 vdd 0 alkor_ota
 
-* integrator as in alkor_rnet, stimulus on the input resistors, dac ends at vref/2
-XCp1 outp vgn cap_cmim w=63.2u l=63.2u m=1
-XCp2 outp vgn cap_cmim w=63.2u l=63.2u m=1
-XCn1 outn vgp cap_cmim w=63.2u l=63.2u m=1
-XCn2 outn vgp cap_cmim w=63.2u l=63.2u m=1
-XRinp inn_src vgn 0 rhigh w=1u l=282u m=1 b=0
-XRinn inp_src vgp 0 rhigh w=1u l=282u m=1 b=0
-XRdacp half vgn 0 rhigh w=1u l=282u m=1 b=0
-XRdacn half vgp 0 rhigh w=1u l=282u m=1 b=0
-Cwgp vgp 0 20f
-Cwgn vgn 0 20f
+* integrator with the stimulus on its input resistors and the dac ends at vref/2, comparator inputs
+xrnet inn_src inp_src half half vgp vgn outp outn 0 vdd 0 alkor_rnet
 Ccmpp outp 0 20f
 Ccmpn outn 0 20f
 

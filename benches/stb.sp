@@ -20,17 +20,8 @@ Vbn outn_a outn_b dc 0 ac 0
 Ibp 0 outp_b dc 0 ac 0
 Ibn 0 outn_b dc 0 ac 0
 
-* integrator as in alkor_rnet, both dac ends at vref/2
-XCp1 outp_b vgn cap_cmim w=63.2u l=63.2u m=1
-XCp2 outp_b vgn cap_cmim w=63.2u l=63.2u m=1
-XCn1 outn_b vgp cap_cmim w=63.2u l=63.2u m=1
-XCn2 outn_b vgp cap_cmim w=63.2u l=63.2u m=1
-XRinp half vgn 0 rhigh w=1u l=282u m=1 b=0
-XRinn half vgp 0 rhigh w=1u l=282u m=1 b=0
-XRdacp half vgn 0 rhigh w=1u l=282u m=1 b=0
-XRdacn half vgp 0 rhigh w=1u l=282u m=1 b=0
-Cwgp vgp 0 20f
-Cwgn vgn 0 20f
+* integrator with both input and dac ends at vref/2
+xrnet half half half half vgp vgn outp_b outn_b 0 vdd 0 alkor_rnet
 
 * dc setting aid across each integrating capacitor
 Rdcp outp_b vgn 10meg

@@ -8,6 +8,7 @@ import tempfile
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BENCHES = os.path.join(ROOT, "benches")
 CASES = os.path.join(ROOT, "tests", "cases")
+RNET = os.path.join(ROOT, "build", "netlist", "alkor_rnet.spice")
 KIT = "ihp-sg13g2"
 
 

@@ -4,9 +4,10 @@ import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from spicebench import run_bench  # noqa: E402
+from spicebench import RNET, run_bench  # noqa: E402
 
-CELLS = ("ota_ac_cells.sp",)
+# the integrator network is the real one, built by make netlist
+CELLS = ("ota_ac_cells.sp", RNET)
 
 # 100 uS into 10 Mohm on each side, 60 dB
 NOMINAL = {
@@ -17,8 +18,9 @@ NOMINAL = {
     "ota_ac_sign": 1,
 }
 
-# rhigh w=1u l=282u at tt and 27 C, from an operating point with 0.45 V across it
-RHIGH = 417.03e3
+# an input path of alkor_rnet (four rhigh segments and its switch) at tt and 27 C,
+# from an operating point with 0.45 V across it
+RHIGH = 801.83e3
 RFEEDBACK = 10e6
 VCM = 0.6
 
@@ -89,7 +91,7 @@ class OpenLoopGainMeasurement(unittest.TestCase):
         self.assertFalse(passed, log)
 
     def test_garbled_ota_fails(self):
-        code, log, figures = ota_ac_bench(cells=("ota_ac_garbled.sp",))
+        code, log, figures = ota_ac_bench(cells=("ota_ac_garbled.sp", RNET))
         self.assertNotEqual(code, 0, log)
         self.assertEqual(figures, {})
 

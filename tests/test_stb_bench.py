@@ -6,17 +6,19 @@ import unittest
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
-from spicebench import run_bench  # noqa: E402
+from spicebench import RNET, run_bench  # noqa: E402
 
-CELLS = ("stb_cells.sp",)
+# the integrator network is the real one, built by make netlist
+CELLS = ("stb_cells.sp", RNET)
 
 # 80 dB with poles at 2.83 kHz and 20 MHz, 45 degrees at 20 MHz
 FORTY_FIVE = {"gain": 1e4, "pole1": 2.83e3, "pole2": 20e6}
 # 60 dB with poles at 5 kHz and 18.7 MHz, 75.5 degrees at 4.84 MHz
 SEVENTY_FIVE = {"gain": 1e3, "pole1": 5e3, "pole2": 18.7e6}
 
-# rhigh w=1u l=282u at tt and 27 C, from an operating point with 0.45 V across it
-RHIGH = 417.03e3
+# an input path of alkor_rnet (four rhigh segments and its switch) at tt and 27 C,
+# from an operating point with 0.45 V across it
+RHIGH = 801.83e3
 RFEEDBACK = 10e6
 VCM = 0.6
 
@@ -124,7 +126,7 @@ class LoopStabilityMeasurement(unittest.TestCase):
         self.assertFalse(passed, log)
 
     def test_garbled_ota_fails(self):
-        code, log, figures = stb_bench(cells=("stb_garbled.sp",))
+        code, log, figures = stb_bench(cells=("stb_garbled.sp", RNET))
         self.assertNotEqual(code, 0, log)
         self.assertEqual(figures, {})
 

@@ -38,85 +38,85 @@ C {lab_pin.sym} 620 0 0 0 {name=l10 lab=ibias_n}
 C {lab_pin.sym} 660 30 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 660 0 0 1 {name=l12 lab=vdd}
 T {tail 20 uA, 8 fingers, about 60 mV above vdsat at ss 1.08 V -40 C} 730 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M1 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 0 0 0 {name=M1 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 940 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 980 30 0 1 {name=l15 lab=foldn}
 C {lab_pin.sym} 980 0 0 1 {name=l16 lab=tail}
-T {input pair 40u/0.5u, 20 um2 for about 0.7 mV sigma, gm/I about 24 /V} 1050 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M2 l=0.5u w=40u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair 80u/1u, long for the drain resistance that the folding node sees, 80 um2 for offset} 1050 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 0 0 0 {name=M2 l=1u w=80u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 1260 0 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 1300 30 0 1 {name=l19 lab=foldp}
 C {lab_pin.sym} 1300 0 0 1 {name=l20 lab=tail}
 T {as M1} 1370 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN1 l=6u w=63u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MN1 l=6u w=81u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l21 lab=foldn}
 C {lab_pin.sym} 1580 0 0 0 {name=l22 lab=ibias_p}
 C {lab_pin.sym} 1620 30 0 1 {name=l23 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l24 lab=vss}
-T {folding sink 13 uA, 21 fingers, 378 um2 to keep its share of offset low} 1690 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MN2 l=6u w=63u ng=21 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {folding sink 17 uA, 27 fingers, leaves a 5 uA output branch, 4.5 times the full-scale integrator current} 1690 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 0 0 0 {name=MN2 l=6u w=81u ng=27 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 -30 0 1 {name=l25 lab=foldp}
 C {lab_pin.sym} 1900 0 0 0 {name=l26 lab=ibias_p}
 C {lab_pin.sym} 1940 30 0 1 {name=l27 lab=vss}
 C {lab_pin.sym} 1940 0 0 1 {name=l28 lab=vss}
 T {as MN1} 2010 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MNC1 l=1.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 0 0 0 {name=MNC1 l=3u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 -30 0 1 {name=l29 lab=outn}
 C {lab_pin.sym} 2220 0 0 0 {name=l30 lab=vbn2}
 C {lab_pin.sym} 2260 30 0 1 {name=l31 lab=foldn}
 C {lab_pin.sym} 2260 0 0 1 {name=l32 lab=vss}
-T {nmos cascode 12u/1.5u, long for output resistance} 2330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNC2 l=1.5u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {nmos cascode 24u/3u, long because this side sets the output resistance} 2330 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 260 0 0 {name=MNC2 l=3u w=24u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 230 0 1 {name=l33 lab=outp}
 C {lab_pin.sym} -20 260 0 0 {name=l34 lab=vbn2}
 C {lab_pin.sym} 20 290 0 1 {name=l35 lab=foldp}
 C {lab_pin.sym} 20 260 0 1 {name=l36 lab=vss}
 T {as MNC1} 90 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=MPC1 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 260 0 0 {name=MPC1 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 230 0 1 {name=l37 lab=srcn}
 C {lab_pin.sym} 300 260 0 0 {name=l38 lab=vbp2}
 C {lab_pin.sym} 340 290 0 1 {name=l39 lab=outn}
 C {lab_pin.sym} 340 260 0 1 {name=l40 lab=vdd}
-T {pmos cascode 8u/0.5u, short to keep its pole far out} 410 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=MPC2 l=0.5u w=8u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {pmos cascode 16u/1u} 410 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 260 0 0 {name=MPC2 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 230 0 1 {name=l41 lab=srcp}
 C {lab_pin.sym} 620 260 0 0 {name=l42 lab=vbp2}
 C {lab_pin.sym} 660 290 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 660 260 0 1 {name=l44 lab=vdd}
 T {as MPC1} 730 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPS1 l=2u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPS1 l=1u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 940 260 0 0 {name=l46 lab=vcmfb}
 C {lab_pin.sym} 980 290 0 1 {name=l47 lab=srcn}
 C {lab_pin.sym} 980 260 0 1 {name=l48 lab=vdd}
-T {top source 9 fingers against 7 in MPY, which balances the dda at vcm from slow to fast} 1050 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=MPS2 l=2u w=36u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top source 17 fingers against 8 in MPY, so the dda balances at vcm with a 5 uA branch} 1050 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=MPS2 l=1u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1260 260 0 0 {name=l50 lab=vcmfb}
 C {lab_pin.sym} 1300 290 0 1 {name=l51 lab=srcp}
 C {lab_pin.sym} 1300 260 0 1 {name=l52 lab=vdd}
 T {as MPS1} 1370 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=MNT1A l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 260 0 0 {name=MNT1A l=6u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 230 0 1 {name=l53 lab=cs1a}
 C {lab_pin.sym} 1580 260 0 0 {name=l54 lab=ibias_p}
 C {lab_pin.sym} 1620 290 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 260 0 1 {name=l56 lab=vss}
-T {one 0.625 uA finger for each dda half} 1690 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 260 0 0 {name=MNT1B l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {two 0.625 uA fingers for each dda half} 1690 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 260 0 0 {name=MNT1B l=6u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 230 0 1 {name=l57 lab=cs1b}
 C {lab_pin.sym} 1900 260 0 0 {name=l58 lab=ibias_p}
 C {lab_pin.sym} 1940 290 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 1940 260 0 1 {name=l60 lab=vss}
 T {as MNT1A} 2010 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=MNT2A l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 260 0 0 {name=MNT2A l=6u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 230 0 1 {name=l61 lab=cs2a}
 C {lab_pin.sym} 2220 260 0 0 {name=l62 lab=ibias_p}
 C {lab_pin.sym} 2260 290 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 2260 260 0 1 {name=l64 lab=vss}
 T {as MNT1A} 2330 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNT2B l=6u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 520 0 0 {name=MNT2B l=6u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 490 0 1 {name=l65 lab=cs2b}
 C {lab_pin.sym} -20 520 0 0 {name=l66 lab=ibias_p}
 C {lab_pin.sym} 20 550 0 1 {name=l67 lab=vss}
@@ -146,18 +146,18 @@ C {lab_pin.sym} 1260 520 0 0 {name=l82 lab=vcm}
 C {lab_pin.sym} 1300 550 0 1 {name=l83 lab=cs2b}
 C {lab_pin.sym} 1300 520 0 1 {name=l84 lab=vss}
 T {as MD1A} 1370 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=MPX l=2u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 520 0 0 {name=MPX l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 490 0 1 {name=l85 lab=vdd}
 C {lab_pin.sym} 1580 520 0 0 {name=l86 lab=cmx}
 C {lab_pin.sym} 1620 550 0 1 {name=l87 lab=cmx}
 C {lab_pin.sym} 1620 520 0 1 {name=l88 lab=vdd}
 T {dummy load, matches MPY} 1690 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 520 0 0 {name=MPY l=2u w=28u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 520 0 0 {name=MPY l=1u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1940 490 0 1 {name=l89 lab=vdd}
 C {lab_pin.sym} 1900 520 0 0 {name=l90 lab=vcmfb}
 C {lab_pin.sym} 1940 550 0 1 {name=l91 lab=vcmfb}
 C {lab_pin.sym} 1940 520 0 1 {name=l92 lab=vdd}
-T {cmfb load, its gate drives the top sources} 2010 500 0 0 0.2 0.2 {}
+T {cmfb load, its gate drives the top sources; 1 um keeps the vcmfb pole above 10 MHz} 2010 500 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2240 520 0 0 {name=MPB2 l=1u w=6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 490 0 1 {name=l93 lab=vdd}
 C {lab_pin.sym} 2220 520 0 0 {name=l94 lab=ibias_n}
@@ -344,63 +344,67 @@ C {lab_pin.sym} 1580 1560 0 0 {name=l214 lab=trim4}
 C {lab_pin.sym} 1620 1590 0 1 {name=l215 lab=trimb4}
 C {lab_pin.sym} 1620 1560 0 1 {name=l216 lab=vdd}
 T {as MIN4} 1690 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1920 1560 0 0 {name=RD1 w=1u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 1920 1560 0 0 {name=RD1 w=1u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1920 1530 0 0 {name=l217 lab=cs1a}
 C {lab_pin.sym} 1920 1590 0 0 {name=l218 lab=cs1b}
-T {dda degeneration 95 kohm rhigh, halved for cmfb gain, linear over about +-0.15 V a side} 1960 1600 0 0 0.2 0.2 {}
+T {dda degeneration 137 kohm rhigh, steers fully at about +-0.24 V a side} 1960 1600 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 2240 1560 0 0 {name=RD2 w=1u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2240 1530 0 0 {name=l219 lab=cs2a}
 C {lab_pin.sym} 2240 1590 0 0 {name=l220 lab=cs2b}
 T {as RD1} 2280 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=CLP model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=CLP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1790 0 0 {name=l221 lab=outp}
 C {lab_pin.sym} 0 1850 0 0 {name=l222 lab=vss}
-T {2 pF output load for phase margin} 40 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=CLN model=cap_cmim w=36.5u l=36.5u m=1 spiceprefix=X}
+T {0.6 pF to ground, the common-mode load} 40 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=CLN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
 C {lab_pin.sym} 320 1790 0 0 {name=l223 lab=outn}
 C {lab_pin.sym} 320 1850 0 0 {name=l224 lab=vss}
 T {as CLP} 360 1860 0 0 0.2 0.2 {}
-C {capa.sym} 640 1820 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 1790 0 0 {name=l225 lab=foldn}
-C {lab_pin.sym} 640 1850 0 0 {name=l226 lab=vss}
-C {capa.sym} 960 1820 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 1790 0 0 {name=l227 lab=foldp}
+C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CLD model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1790 0 0 {name=l225 lab=outp}
+C {lab_pin.sym} 640 1850 0 0 {name=l226 lab=outn}
+T {0.73 pF across the outputs loads the differential loop alone, so the cmfb loop crosses over above the clock} 680 1860 0 0 0.2 0.2 {}
+C {capa.sym} 960 1820 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 960 1790 0 0 {name=l227 lab=foldn}
 C {lab_pin.sym} 960 1850 0 0 {name=l228 lab=vss}
-C {capa.sym} 1280 1820 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1280 1790 0 0 {name=l229 lab=tail}
+C {capa.sym} 1280 1820 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1280 1790 0 0 {name=l229 lab=foldp}
 C {lab_pin.sym} 1280 1850 0 0 {name=l230 lab=vss}
-C {capa.sym} 1600 1820 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 1790 0 0 {name=l231 lab=srcn}
+C {capa.sym} 1600 1820 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 1790 0 0 {name=l231 lab=tail}
 C {lab_pin.sym} 1600 1850 0 0 {name=l232 lab=vss}
-C {capa.sym} 1920 1820 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1920 1790 0 0 {name=l233 lab=srcp}
+C {capa.sym} 1920 1820 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1920 1790 0 0 {name=l233 lab=srcn}
 C {lab_pin.sym} 1920 1850 0 0 {name=l234 lab=vss}
-C {capa.sym} 2240 1820 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 1790 0 0 {name=l235 lab=vcmfb}
+C {capa.sym} 2240 1820 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2240 1790 0 0 {name=l235 lab=srcp}
 C {lab_pin.sym} 2240 1850 0 0 {name=l236 lab=vss}
-C {capa.sym} 0 2080 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2050 0 0 {name=l237 lab=cmx}
+C {capa.sym} 0 2080 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2050 0 0 {name=l237 lab=vcmfb}
 C {lab_pin.sym} 0 2110 0 0 {name=l238 lab=vss}
-C {capa.sym} 320 2080 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 2050 0 0 {name=l239 lab=cs1a}
+C {capa.sym} 320 2080 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 320 2050 0 0 {name=l239 lab=cmx}
 C {lab_pin.sym} 320 2110 0 0 {name=l240 lab=vss}
-C {capa.sym} 640 2080 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 2050 0 0 {name=l241 lab=cs2a}
+C {capa.sym} 640 2080 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 640 2050 0 0 {name=l241 lab=cs1a}
 C {lab_pin.sym} 640 2110 0 0 {name=l242 lab=vss}
-C {capa.sym} 960 2080 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 2050 0 0 {name=l243 lab=vbn2}
+C {capa.sym} 960 2080 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 960 2050 0 0 {name=l243 lab=cs2a}
 C {lab_pin.sym} 960 2110 0 0 {name=l244 lab=vss}
-C {capa.sym} 1280 2080 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1280 2050 0 0 {name=l245 lab=vbp2}
+C {capa.sym} 1280 2080 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1280 2050 0 0 {name=l245 lab=vbn2}
 C {lab_pin.sym} 1280 2110 0 0 {name=l246 lab=vss}
-C {capa.sym} 1600 2080 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 2050 0 0 {name=l247 lab=vtrim}
+C {capa.sym} 1600 2080 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 2050 0 0 {name=l247 lab=vbp2}
 C {lab_pin.sym} 1600 2110 0 0 {name=l248 lab=vss}
-C {capa.sym} 1920 2080 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1920 2050 0 0 {name=l249 lab=outp}
+C {capa.sym} 1920 2080 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1920 2050 0 0 {name=l249 lab=vtrim}
 C {lab_pin.sym} 1920 2110 0 0 {name=l250 lab=vss}
-C {capa.sym} 2240 2080 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 2050 0 0 {name=l251 lab=outn}
+C {capa.sym} 2240 2080 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2240 2050 0 0 {name=l251 lab=outp}
 C {lab_pin.sym} 2240 2110 0 0 {name=l252 lab=vss}
-T {wire loads, estimated until the layout exists} 640 1880 0 0 0.2 0.2 {}
+C {capa.sym} 0 2340 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2310 0 0 {name=l253 lab=outn}
+C {lab_pin.sym} 0 2370 0 0 {name=l254 lab=vss}
+T {wire loads, estimated until the layout exists} 960 1880 0 0 0.2 0.2 {}
 T {typed out by xschem/generate/alkor_ota.py, change it there and run it again} -400 2600 0 0 0.2 0.2 {}

@@ -15,54 +15,54 @@ C {iopin.sym} -400 -20 0 1 {name=p8 lab=outn}
 C {ipin.sym} -400 20 0 0 {name=p9 lab=cal}
 C {iopin.sym} -400 60 0 1 {name=p10 lab=vdd}
 C {iopin.sym} -400 100 0 1 {name=p11 lab=vss}
-T {Rin and Rdac, 4 x 100 kohm each, identical construction} 0 -120 0 0 0.3 0.3 {}
-C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {Rin and Rdac, 4 x 200 kohm each, identical construction} 0 -120 0 0 0.3 0.3 {}
+C {sg13g2_pr/rhigh.sym} 0 0 0 0 {name=R1 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=vinp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=ip1}
-C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=R2 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 100 0 0 {name=R2 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 70 0 1 {name=l3 lab=ip1}
 C {lab_pin.sym} 0 130 0 1 {name=l4 lab=ip2}
-C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R3 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 200 0 0 {name=R3 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 170 0 1 {name=l5 lab=ip2}
 C {lab_pin.sym} 0 230 0 1 {name=l6 lab=ip3}
-C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R4 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R4 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 270 0 1 {name=l7 lab=ip3}
 C {lab_pin.sym} 0 330 0 1 {name=l8 lab=ip}
-T {w = 1 um, 100 kohm with heads} -60 360 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R5 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+T {w = 1 um, 200 kohm with heads} -60 360 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R5 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l9 lab=vinn}
 C {lab_pin.sym} 200 30 0 1 {name=l10 lab=in1}
-C {sg13g2_pr/rhigh.sym} 200 100 0 0 {name=R6 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 100 0 0 {name=R6 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 70 0 1 {name=l11 lab=in1}
 C {lab_pin.sym} 200 130 0 1 {name=l12 lab=in2}
-C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=R7 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 200 0 0 {name=R7 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 170 0 1 {name=l13 lab=in2}
 C {lab_pin.sym} 200 230 0 1 {name=l14 lab=in3}
-C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=R8 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 200 300 0 0 {name=R8 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 270 0 1 {name=l15 lab=in3}
 C {lab_pin.sym} 200 330 0 1 {name=l16 lab=in}
-C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R9 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 0 0 0 {name=R9 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l17 lab=dacp}
 C {lab_pin.sym} 400 30 0 1 {name=l18 lab=dp1}
-C {sg13g2_pr/rhigh.sym} 400 100 0 0 {name=R10 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 100 0 0 {name=R10 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 70 0 1 {name=l19 lab=dp1}
 C {lab_pin.sym} 400 130 0 1 {name=l20 lab=dp2}
-C {sg13g2_pr/rhigh.sym} 400 200 0 0 {name=R11 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 200 0 0 {name=R11 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 170 0 1 {name=l21 lab=dp2}
 C {lab_pin.sym} 400 230 0 1 {name=l22 lab=dp3}
-C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=R12 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 400 300 0 0 {name=R12 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 270 0 1 {name=l23 lab=dp3}
 C {lab_pin.sym} 400 330 0 1 {name=l24 lab=dp}
-C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R13 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 0 0 0 {name=R13 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 -30 0 1 {name=l25 lab=dacn}
 C {lab_pin.sym} 600 30 0 1 {name=l26 lab=dn1}
-C {sg13g2_pr/rhigh.sym} 600 100 0 0 {name=R14 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 100 0 0 {name=R14 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 70 0 1 {name=l27 lab=dn1}
 C {lab_pin.sym} 600 130 0 1 {name=l28 lab=dn2}
-C {sg13g2_pr/rhigh.sym} 600 200 0 0 {name=R15 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 200 0 0 {name=R15 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 170 0 1 {name=l29 lab=dn2}
 C {lab_pin.sym} 600 230 0 1 {name=l30 lab=dn3}
-C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=R16 w=1e-6 l=67.54e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 600 300 0 0 {name=R16 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 600 270 0 1 {name=l31 lab=dn3}
 C {lab_pin.sym} 600 330 0 1 {name=l32 lab=dn}
 T {input switches, open while cal is high} 0 480 0 0 0.3 0.3 {}
@@ -131,19 +131,13 @@ C {lab_pin.sym} 1120 850 0 1 {name=l77 lab=vdd}
 C {lab_pin.sym} 1080 880 0 0 {name=l78 lab=cal}
 C {lab_pin.sym} 1120 910 0 1 {name=l79 lab=calb}
 C {lab_pin.sym} 1120 880 0 1 {name=l80 lab=vdd}
-T {Cint, 2 x 6 pF a side, top plate at the virtual ground} 900 -120 0 0 0.3 0.3 {}
+T {Cint, 6 pF a side, top plate at the virtual ground} 900 -120 0 0 0.3 0.3 {}
 C {sg13g2_pr/cap_cmim.sym} 900 0 0 0 {name=C1 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 900 -30 0 1 {name=l81 lab=vgn}
 C {lab_pin.sym} 900 30 0 1 {name=l82 lab=outp}
-C {sg13g2_pr/cap_cmim.sym} 1100 0 0 0 {name=C2 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1100 -30 0 1 {name=l83 lab=vgn}
-C {lab_pin.sym} 1100 30 0 1 {name=l84 lab=outp}
 C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C3 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -30 0 1 {name=l85 lab=vgp}
 C {lab_pin.sym} 1300 30 0 1 {name=l86 lab=outn}
-C {sg13g2_pr/cap_cmim.sym} 1500 0 0 0 {name=C4 model=cap_cmim w=63.2e-6 l=63.2e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 1500 -30 0 1 {name=l87 lab=vgp}
-C {lab_pin.sym} 1500 30 0 1 {name=l88 lab=outn}
 T {bottom plates on the driven outputs, so their substrate capacitance loads the OTA and not the summing nodes} 900 80 0 0 0.2 0.2 {}
 T {wire loads} 0 1060 0 0 0.3 0.3 {}
 C {capa.sym} 0 1200 0 0 {name=C5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
@@ -179,4 +173,4 @@ C {lab_pin.sym} 1350 1230 0 1 {name=l108 lab=vss}
 C {capa.sym} 1500 1200 0 0 {name=C15 m=1 value=3f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 1170 0 1 {name=l109 lab=calb}
 C {lab_pin.sym} 1500 1230 0 1 {name=l110 lab=vss}
-T {50 fF on each output stands for the Metal5 bottom plates of 8,000 um2 over substrate} 1200 1260 0 0 0.2 0.2 {}
+T {50 fF on each output stands for the Metal5 bottom plate of 4,000 um2 over substrate and its wiring} 1200 1260 0 0 0.2 0.2 {}

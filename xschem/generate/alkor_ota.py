@@ -16,29 +16,28 @@ DEVICES = [
     # input pair
     ("p", "MPT", "48u", "1u", 8, "tail", "ibias_n", "vdd", "vdd",
      "tail 20 uA, 8 fingers, about 60 mV above vdsat at ss 1.08 V -40 C"),
-    ("p", "M1", "40u", "0.5u", 4, "foldn", "inp", "tail", "tail",
-     "input pair 40u/0.5u, 20 um2 for about 0.7 mV sigma, gm/I about 24 /V"),
-    ("p", "M2", "40u", "0.5u", 4, "foldp", "inn", "tail", "tail", "as M1"),
+    ("p", "M1", "80u", "1u", 8, "foldn", "inp", "tail", "tail",
+     "input pair 80u/1u, long for the drain resistance that the folding node sees, 80 um2 for offset"),
+    ("p", "M2", "80u", "1u", 8, "foldp", "inn", "tail", "tail", "as M1"),
 
     # folding sinks and cascodes
-    ("n", "MN1", "63u", "6u", 21, "foldn", "ibias_p", "vss", "vss",
-     "folding sink 13 uA, 21 fingers, 378 um2 to keep its share of offset low"),
-    ("n", "MN2", "63u", "6u", 21, "foldp", "ibias_p", "vss", "vss", "as MN1"),
-    ("n", "MNC1", "12u", "1.5u", 1, "outn", "vbn2", "foldn", "vss",
-     "nmos cascode 12u/1.5u, long for output resistance"),
-    ("n", "MNC2", "12u", "1.5u", 1, "outp", "vbn2", "foldp", "vss", "as MNC1"),
-    ("p", "MPC1", "8u", "0.5u", 2, "outn", "vbp2", "srcn", "vdd",
-     "pmos cascode 8u/0.5u, short to keep its pole far out"),
-    ("p", "MPC2", "8u", "0.5u", 2, "outp", "vbp2", "srcp", "vdd", "as MPC1"),
-    ("p", "MPS1", "36u", "2u", 9, "srcn", "vcmfb", "vdd", "vdd",
-     "top source 9 fingers against 7 in MPY, which balances the dda at vcm from slow to fast"),
-    ("p", "MPS2", "36u", "2u", 9, "srcp", "vcmfb", "vdd", "vdd", "as MPS1"),
+    ("n", "MN1", "81u", "6u", 27, "foldn", "ibias_p", "vss", "vss",
+     "folding sink 17 uA, 27 fingers, leaves a 5 uA output branch, 4.5 times the full-scale integrator current"),
+    ("n", "MN2", "81u", "6u", 27, "foldp", "ibias_p", "vss", "vss", "as MN1"),
+    ("n", "MNC1", "24u", "3u", 1, "outn", "vbn2", "foldn", "vss",
+     "nmos cascode 24u/3u, long because this side sets the output resistance"),
+    ("n", "MNC2", "24u", "3u", 1, "outp", "vbn2", "foldp", "vss", "as MNC1"),
+    ("p", "MPC1", "16u", "1u", 2, "outn", "vbp2", "srcn", "vdd", "pmos cascode 16u/1u"),
+    ("p", "MPC2", "16u", "1u", 2, "outp", "vbp2", "srcp", "vdd", "as MPC1"),
+    ("p", "MPS1", "34u", "1u", 17, "srcn", "vcmfb", "vdd", "vdd",
+     "top source 17 fingers against 8 in MPY, so the dda balances at vcm with a 5 uA branch"),
+    ("p", "MPS2", "34u", "1u", 17, "srcp", "vcmfb", "vdd", "vdd", "as MPS1"),
 
     # cmfb tails
-    ("n", "MNT1A", "3u", "6u", 1, "cs1a", "ibias_p", "vss", "vss", "one 0.625 uA finger for each dda half"),
-    ("n", "MNT1B", "3u", "6u", 1, "cs1b", "ibias_p", "vss", "vss", "as MNT1A"),
-    ("n", "MNT2A", "3u", "6u", 1, "cs2a", "ibias_p", "vss", "vss", "as MNT1A"),
-    ("n", "MNT2B", "3u", "6u", 1, "cs2b", "ibias_p", "vss", "vss", "as MNT1A"),
+    ("n", "MNT1A", "6u", "6u", 2, "cs1a", "ibias_p", "vss", "vss", "two 0.625 uA fingers for each dda half"),
+    ("n", "MNT1B", "6u", "6u", 2, "cs1b", "ibias_p", "vss", "vss", "as MNT1A"),
+    ("n", "MNT2A", "6u", "6u", 2, "cs2a", "ibias_p", "vss", "vss", "as MNT1A"),
+    ("n", "MNT2B", "6u", "6u", 2, "cs2b", "ibias_p", "vss", "vss", "as MNT1A"),
 
     # cmfb pairs and loads
     ("n", "MD1A", "10u", "1u", 2, "cmx", "senp", "cs1a", "vss",
@@ -46,8 +45,9 @@ DEVICES = [
     ("n", "MD1B", "10u", "1u", 2, "vcmfb", "vcm", "cs1b", "vss", "as MD1A"),
     ("n", "MD2A", "10u", "1u", 2, "cmx", "senn", "cs2a", "vss", "as MD1A"),
     ("n", "MD2B", "10u", "1u", 2, "vcmfb", "vcm", "cs2b", "vss", "as MD1A"),
-    ("p", "MPX", "28u", "2u", 7, "cmx", "cmx", "vdd", "vdd", "dummy load, matches MPY"),
-    ("p", "MPY", "28u", "2u", 7, "vcmfb", "vcmfb", "vdd", "vdd", "cmfb load, its gate drives the top sources"),
+    ("p", "MPX", "16u", "1u", 8, "cmx", "cmx", "vdd", "vdd", "dummy load, matches MPY"),
+    ("p", "MPY", "16u", "1u", 8, "vcmfb", "vcmfb", "vdd", "vdd",
+     "cmfb load, its gate drives the top sources; 1 um keeps the vcmfb pole above 10 MHz"),
 
     # cascode bias
     ("p", "MPB2", "6u", "1u", 1, "vbn2", "ibias_n", "vdd", "vdd", "one 2.5 uA finger of MPB"),
@@ -65,8 +65,8 @@ DEVICES = [
 
 RESISTORS = [
     # name, w, l, plus, minus, body, reason
-    ("RD1", "1u", "70u", "cs1a", "cs1b", "vss",
-     "dda degeneration 95 kohm rhigh, halved for cmfb gain, linear over about +-0.15 V a side"),
+    ("RD1", "1u", "100u", "cs1a", "cs1b", "vss",
+     "dda degeneration 137 kohm rhigh, steers fully at about +-0.24 V a side"),
     ("RD2", "1u", "70u", "cs2a", "cs2b", "vss", "as RD1"),
 ]
 
@@ -89,8 +89,10 @@ def trim_devices(bit):
 
 CAPACITORS = [
     # name, w, l, top, bottom, reason
-    ("CLP", "36.5u", "36.5u", "outp", "vss", "2 pF output load for phase margin"),
-    ("CLN", "36.5u", "36.5u", "outn", "vss", "as CLP"),
+    ("CLP", "20u", "20u", "outp", "vss", "0.6 pF to ground, the common-mode load"),
+    ("CLN", "20u", "20u", "outn", "vss", "as CLP"),
+    ("CLD", "22u", "22u", "outp", "outn",
+     "0.73 pF across the outputs loads the differential loop alone, so the cmfb loop crosses over above the clock"),
 ]
 
 WIRE_LOADS = [("foldn", "5f"), ("foldp", "5f"), ("tail", "5f"), ("srcn", "3f"), ("srcp", "3f"),
