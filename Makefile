@@ -2,12 +2,13 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 CELLS := alkor_ota alkor_rnet alkor_comp alkor_dac alkor_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 COSIM := build/sim/alkor_ctrl_cosim.vvp
+COSIM_LONG := build/sim/alkor_ctrl_cosim_1024.vvp
 CONFIG := signoff/alkor.toml
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES := conv lin ota_ac stb startup trim comp trimdir calleak
 
-.PHONY: all netlist rtl typ corners mc check test signoff layout pex model cal datasheet clean
+.PHONY: all netlist rtl typ corners crossings mc check test signoff layout pex model cal datasheet clean
 
 all: netlist rtl
 
@@ -18,12 +19,16 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-rtl: $(COSIM)
+rtl: $(COSIM) $(COSIM_LONG)
 
-# the benches run the controller with 128-clock conversions
+# the benches run the controller with 128-clock conversions, the crossing runs with 1024
 $(COSIM): rtl/alkor_ctrl.sv benches/alkor_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -o $@ $^
+
+$(COSIM_LONG): rtl/alkor_ctrl.sv benches/alkor_ctrl_cosim.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -P alkor_ctrl_cosim.CONV_CLOCKS=1024 -o $@ $^
 
 typ: all
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt | tee build/typ.log
@@ -35,6 +40,10 @@ corners: all
 	    $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 	  done; \
 	done
+
+# the crossing corners, once outside ci; results in doc/crossings.rst
+crossings: all
+	$(SIGNOFF) run crossings/alkor_crossings.toml
 
 mc: all
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30

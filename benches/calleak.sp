@@ -1,36 +1,50 @@
-alkor input switch leakage during calibration, full-scale input on the open switches
-
-* full-scale differential input through the source resistance
-vinps vinps 0 {vref}
-vinns vinns 0 0
-rinp vinps vinp 1k
-rinn vinns vinn 1k
+alkor input switch leakage during calibration, as a change of the offset at the ota input
+.param rsource=1k
 
 vsupply vdds 0 {vdd}
 rsupply vdds vdd 1
-csupply vdd 0 100n
+vhalf halfs 0 {vref/2}
+rhalf halfs half 10
 
-* the dac ends and the virtual grounds at vref/2, as the integrator holds them
-vdacp dacp 0 {vref/2}
-vdacn dacn 0 {vref/2}
-vgroundp vgp 0 {vref/2}
-vgroundn vgn 0 {vref/2}
-voutp outp 0 {vdd/2}
-voutn outn 0 {vdd/2}
+* input through the source resistance, full scale first
+vinps vinps 0 {vref}
+vinns vinns 0 0
+rinp vinps vinp {rsource}
+rinn vinns vinn {rsource}
 
-xrnet vinp vinn dacp dacn vgp vgn outp outn vdd vdd 0 alkor_rnet
+* front end as in alkor_mod with cal high and trim 10000, the dac ends held at vref/2,
+* and 10 meg across each cint so that the ota holds the virtual grounds at dc
+xbias ibias_p ibias_n vcm vdd 0 alkor_bias
+xrnet vinp vinn half half vgp vgn outp outn vdd vdd 0 alkor_rnet
+vtest vgp vgpo 0
+xota vgpo vgn outp outn outp outn vcm ibias_p ibias_n vdd 0 0 0 0 vdd 0 alkor_ota
+rleakp vgn outp 10meg
+rleakn vgp outn 10meg
 
-.csparam rdac=400e3
+.csparam vref={vref}
 
 .control
 set num_threads=1
-op
 
-* current from the network into each virtual ground, with no dac current since both dac ends sit there too
-let leak = i(vgroundn) - i(vgroundp)
-let leak_pa = 1e12 * abs(leak)
-let cal_leak_uv = 1e6 * abs(leak) * rdac
-echo "cal_leak_pa = $&leak_pa"
+* full-scale and shorted input, then a 1 mV test offset at the ota input for the gain
+* from offset to output; one instance keeps one mismatch draw through all three
+op
+let full = v(outp) - v(outn)
+alter vinps = vref / 2
+alter vinns = vref / 2
+op
+let short = v(outp) - v(outn)
+alter vtest = 1m
+op
+let offset = v(outp) - v(outn)
+
+let gain = ({op3.offset} - {op2.short}) / 1m
+if abs(gain) < 1
+  echo "error: the test offset does not reach the output"
+  quit 1
+end
+let cal_leak_uv = 1e6 * abs(({op1.full} - {op2.short}) / gain)
+echo "offset_gain = $&gain"
 echo "cal_leak_uv = $&cal_leak_uv"
 .endc
 .end

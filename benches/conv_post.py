@@ -5,7 +5,6 @@ import re
 
 from integrator import CLOCK, STATE, MeasureError, count_charge, edge_states, environment, main, read_table
 
-CONV_CLOCKS = 128
 FIRST_RISE = 250e-9
 
 
@@ -23,7 +22,7 @@ def deck_figures(path):
         raise MeasureError("%s: %s" % (path, error.strerror))
     except ValueError:
         raise MeasureError("%s: a figure is not a number" % path)
-    for name in ("count", "count_ideal"):
+    for name in ("clocks", "count", "count_ideal"):
         if name not in figures:
             raise MeasureError("%s: no %s" % (path, name))
     return figures
@@ -45,10 +44,11 @@ def measure(folder=None):
 
     # alkor_ctrl counts the bit at each rising edge, and valid follows the last counted edge;
     # the bit counted at a rising edge drives the dac for the clock around it
+    clocks = int(deck["clocks"])
     last = int((valid_rise(columns, vdd) - FIRST_RISE) // CLOCK)
-    first = last - CONV_CLOCKS + 1
-    if first < 0:
-        raise MeasureError("valid rises before %d clocks have passed" % CONV_CLOCKS)
+    first = last - clocks + 1
+    if clocks < 2 or first < 0:
+        raise MeasureError("valid rises before %d clocks have passed" % clocks)
     edges, bits = edge_states(columns, vdd, first, last + 1)
 
     ones = sum(bits)

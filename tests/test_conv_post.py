@@ -36,6 +36,7 @@ def write_conversion(folder, density, drift=0.0, count_shift=0, valid_clock=LAST
     write_table(os.path.join(folder, "conv.dat"), columns)
     count = sum(bits[LAST - 127:LAST + 1]) + count_shift
     with open(os.path.join(folder, "conv_count.txt"), "w") as handle:
+        handle.write("clocks = 128\n")
         handle.write("count = %d\n" % count)
         handle.write("count_ideal = %.6g\n" % (128 * density if ideal is None else ideal))
     return count
@@ -115,7 +116,7 @@ class CorrectedCount(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_conversion(folder, 0.3)
             with open(os.path.join(folder, "conv_count.txt"), "w") as handle:
-                handle.write("count = 38\ncount_ideal = x\n")
+                handle.write("clocks = 128\ncount = 38\ncount_ideal = x\n")
             code, log, _ = run(folder)
         self.assertNotEqual(code, 0)
 

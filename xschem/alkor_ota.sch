@@ -86,13 +86,13 @@ C {lab_pin.sym} 620 260 0 0 {name=l42 lab=vbp2}
 C {lab_pin.sym} 660 290 0 1 {name=l43 lab=outp}
 C {lab_pin.sym} 660 260 0 1 {name=l44 lab=vdd}
 T {as MPC1} 730 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPS1 l=1u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 260 0 0 {name=MPS1 l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 230 0 1 {name=l45 lab=vdd}
 C {lab_pin.sym} 940 260 0 0 {name=l46 lab=vcmfb}
 C {lab_pin.sym} 980 290 0 1 {name=l47 lab=srcn}
 C {lab_pin.sym} 980 260 0 1 {name=l48 lab=vdd}
-T {top source 17 fingers against 8 in MPY, so the dda balances at vcm with a 5 uA branch} 1050 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=MPS2 l=1u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {top source 16 fingers against 8 in MPY, so the dda balances near vcm with a 5 uA branch} 1050 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 260 0 0 {name=MPS2 l=1u w=32u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 230 0 1 {name=l49 lab=vdd}
 C {lab_pin.sym} 1260 260 0 0 {name=l50 lab=vcmfb}
 C {lab_pin.sym} 1300 290 0 1 {name=l51 lab=srcp}
@@ -164,247 +164,253 @@ C {lab_pin.sym} 2220 520 0 0 {name=l94 lab=ibias_n}
 C {lab_pin.sym} 2260 550 0 1 {name=l95 lab=vbn2}
 C {lab_pin.sym} 2260 520 0 1 {name=l96 lab=vdd}
 T {one 2.5 uA finger of MPB} 2330 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MNB2 l=4u w=0.7u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=MNB2 l=3u w=12u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l97 lab=vbn2}
 C {lab_pin.sym} -20 780 0 0 {name=l98 lab=vbn2}
-C {lab_pin.sym} 20 810 0 1 {name=l99 lab=vss}
+C {lab_pin.sym} 20 810 0 1 {name=l99 lab=cbias}
 C {lab_pin.sym} 20 780 0 1 {name=l100 lab=vss}
-T {narrow diode sets vbn2 so the folding nodes sit near 0.25 to 0.35 V} 90 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=MNB3 l=6u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 340 750 0 1 {name=l101 lab=vbp2}
-C {lab_pin.sym} 300 780 0 0 {name=l102 lab=ibias_p}
+T {diode at the current density of MNC1, so vbn2 less one cascode gate-source voltage is the drop across MNB4} 90 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 780 0 0 {name=MNB4 l=6u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 750 0 1 {name=l101 lab=cbias}
+C {lab_pin.sym} 300 780 0 0 {name=l102 lab=vbn2}
 C {lab_pin.sym} 340 810 0 1 {name=l103 lab=vss}
 C {lab_pin.sym} 340 780 0 1 {name=l104 lab=vss}
-T {4 fingers of MNB, 2.5 uA} 410 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 780 0 0 {name=MPB3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 660 750 0 1 {name=l105 lab=vdd}
-C {lab_pin.sym} 620 780 0 0 {name=l106 lab=vbp2}
-C {lab_pin.sym} 660 810 0 1 {name=l107 lab=vbp2}
-C {lab_pin.sym} 660 780 0 1 {name=l108 lab=vdd}
-T {narrow diode sets vbp2} 730 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 780 0 0 {name=MNTR l=6u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 750 0 1 {name=l109 lab=vtrim}
-C {lab_pin.sym} 940 780 0 0 {name=l110 lab=ibias_p}
-C {lab_pin.sym} 980 810 0 1 {name=l111 lab=vss}
-C {lab_pin.sym} 980 780 0 1 {name=l112 lab=vss}
-T {trim reference, 2 fingers of MNB give 1.45 uA at tt at this drain voltage} 1050 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 780 0 0 {name=MPTR l=4u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1300 750 0 1 {name=l113 lab=vdd}
-C {lab_pin.sym} 1260 780 0 0 {name=l114 lab=vtrim}
-C {lab_pin.sym} 1300 810 0 1 {name=l115 lab=vtrim}
-C {lab_pin.sym} 1300 780 0 1 {name=l116 lab=vdd}
-T {18 units, one unit 0.08 uA at tt for a 0.73 mV step} 1370 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=MPU0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {in triode under MNB2, holds the folding nodes 65 to 110 mV above the sinks' saturation voltage from -40 C to 105 C} 410 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 780 0 0 {name=MNB3 l=6u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 750 0 1 {name=l105 lab=vbp2}
+C {lab_pin.sym} 620 780 0 0 {name=l106 lab=ibias_p}
+C {lab_pin.sym} 660 810 0 1 {name=l107 lab=vss}
+C {lab_pin.sym} 660 780 0 1 {name=l108 lab=vss}
+T {4 fingers of MNB, 2.5 uA} 730 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 780 0 0 {name=MPB3 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 750 0 1 {name=l109 lab=vdd}
+C {lab_pin.sym} 940 780 0 0 {name=l110 lab=vbp2}
+C {lab_pin.sym} 980 810 0 1 {name=l111 lab=vbp2}
+C {lab_pin.sym} 980 780 0 1 {name=l112 lab=vdd}
+T {narrow diode sets vbp2} 1050 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 780 0 0 {name=MNTR l=6u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 750 0 1 {name=l113 lab=vtrim}
+C {lab_pin.sym} 1260 780 0 0 {name=l114 lab=ibias_p}
+C {lab_pin.sym} 1300 810 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1300 780 0 1 {name=l116 lab=vss}
+T {trim reference, 2 fingers of MNB give 1.45 uA at tt at this drain voltage} 1370 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 780 0 0 {name=MPTR l=4u w=18u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 750 0 1 {name=l117 lab=vdd}
 C {lab_pin.sym} 1580 780 0 0 {name=l118 lab=vtrim}
-C {lab_pin.sym} 1620 810 0 1 {name=l119 lab=tsrc0}
+C {lab_pin.sym} 1620 810 0 1 {name=l119 lab=vtrim}
 C {lab_pin.sym} 1620 780 0 1 {name=l120 lab=vdd}
-T {1 trim units, steered by trim0} 1690 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 780 0 0 {name=MSA0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1940 750 0 1 {name=l121 lab=tsrc0}
-C {lab_pin.sym} 1900 780 0 0 {name=l122 lab=trim0}
-C {lab_pin.sym} 1940 810 0 1 {name=l123 lab=foldn}
-C {lab_pin.sym} 1940 780 0 1 {name=l124 lab=vss}
-T {a set bit steers to foldn, which lowers outp - outn} 2010 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 780 0 0 {name=MSB0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {18 units, one unit 0.08 uA at tt for a 0.73 mV step} 1690 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 780 0 0 {name=MPU0 l=4u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 750 0 1 {name=l121 lab=vdd}
+C {lab_pin.sym} 1900 780 0 0 {name=l122 lab=vtrim}
+C {lab_pin.sym} 1940 810 0 1 {name=l123 lab=tsrc0}
+C {lab_pin.sym} 1940 780 0 1 {name=l124 lab=vdd}
+T {1 trim units, steered by trim0} 2010 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 780 0 0 {name=MSA0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2260 750 0 1 {name=l125 lab=tsrc0}
-C {lab_pin.sym} 2220 780 0 0 {name=l126 lab=trimb0}
-C {lab_pin.sym} 2260 810 0 1 {name=l127 lab=foldp}
+C {lab_pin.sym} 2220 780 0 0 {name=l126 lab=trim0}
+C {lab_pin.sym} 2260 810 0 1 {name=l127 lab=foldn}
 C {lab_pin.sym} 2260 780 0 1 {name=l128 lab=vss}
-T {as MSA0} 2330 760 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MIN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1010 0 1 {name=l129 lab=trimb0}
-C {lab_pin.sym} -20 1040 0 0 {name=l130 lab=trim0}
-C {lab_pin.sym} 20 1070 0 1 {name=l131 lab=vss}
+T {a set bit steers to foldn, which lowers outp - outn} 2330 760 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1040 0 0 {name=MSB0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1010 0 1 {name=l129 lab=tsrc0}
+C {lab_pin.sym} -20 1040 0 0 {name=l130 lab=trimb0}
+C {lab_pin.sym} 20 1070 0 1 {name=l131 lab=foldp}
 C {lab_pin.sym} 20 1040 0 1 {name=l132 lab=vss}
-T {minimum inverter for the complement} 90 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1040 0 0 {name=MIP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 340 1010 0 1 {name=l133 lab=vdd}
+T {as MSA0} 90 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1040 0 0 {name=MIN0 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 340 1010 0 1 {name=l133 lab=trimb0}
 C {lab_pin.sym} 300 1040 0 0 {name=l134 lab=trim0}
-C {lab_pin.sym} 340 1070 0 1 {name=l135 lab=trimb0}
-C {lab_pin.sym} 340 1040 0 1 {name=l136 lab=vdd}
-T {as MIN0} 410 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=MPU1 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 340 1070 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 340 1040 0 1 {name=l136 lab=vss}
+T {minimum inverter for the complement} 410 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1040 0 0 {name=MIP0 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 1010 0 1 {name=l137 lab=vdd}
-C {lab_pin.sym} 620 1040 0 0 {name=l138 lab=vtrim}
-C {lab_pin.sym} 660 1070 0 1 {name=l139 lab=tsrc1}
+C {lab_pin.sym} 620 1040 0 0 {name=l138 lab=trim0}
+C {lab_pin.sym} 660 1070 0 1 {name=l139 lab=trimb0}
 C {lab_pin.sym} 660 1040 0 1 {name=l140 lab=vdd}
-T {2 trim units, steered by trim1} 730 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1040 0 0 {name=MSA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 980 1010 0 1 {name=l141 lab=tsrc1}
-C {lab_pin.sym} 940 1040 0 0 {name=l142 lab=trim1}
-C {lab_pin.sym} 980 1070 0 1 {name=l143 lab=foldn}
-C {lab_pin.sym} 980 1040 0 1 {name=l144 lab=vss}
-T {a set bit steers to foldn, which lowers outp - outn} 1050 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1040 0 0 {name=MSB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MIN0} 730 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 1040 0 0 {name=MPU1 l=4u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1010 0 1 {name=l141 lab=vdd}
+C {lab_pin.sym} 940 1040 0 0 {name=l142 lab=vtrim}
+C {lab_pin.sym} 980 1070 0 1 {name=l143 lab=tsrc1}
+C {lab_pin.sym} 980 1040 0 1 {name=l144 lab=vdd}
+T {2 trim units, steered by trim1} 1050 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1040 0 0 {name=MSA1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1010 0 1 {name=l145 lab=tsrc1}
-C {lab_pin.sym} 1260 1040 0 0 {name=l146 lab=trimb1}
-C {lab_pin.sym} 1300 1070 0 1 {name=l147 lab=foldp}
+C {lab_pin.sym} 1260 1040 0 0 {name=l146 lab=trim1}
+C {lab_pin.sym} 1300 1070 0 1 {name=l147 lab=foldn}
 C {lab_pin.sym} 1300 1040 0 1 {name=l148 lab=vss}
-T {as MSA1} 1370 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MIN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1010 0 1 {name=l149 lab=trimb1}
-C {lab_pin.sym} 1580 1040 0 0 {name=l150 lab=trim1}
-C {lab_pin.sym} 1620 1070 0 1 {name=l151 lab=vss}
+T {a set bit steers to foldn, which lowers outp - outn} 1370 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1040 0 0 {name=MSB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1010 0 1 {name=l149 lab=tsrc1}
+C {lab_pin.sym} 1580 1040 0 0 {name=l150 lab=trimb1}
+C {lab_pin.sym} 1620 1070 0 1 {name=l151 lab=foldp}
 C {lab_pin.sym} 1620 1040 0 1 {name=l152 lab=vss}
-T {minimum inverter for the complement} 1690 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1040 0 0 {name=MIP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1940 1010 0 1 {name=l153 lab=vdd}
+T {as MSA1} 1690 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1040 0 0 {name=MIN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1940 1010 0 1 {name=l153 lab=trimb1}
 C {lab_pin.sym} 1900 1040 0 0 {name=l154 lab=trim1}
-C {lab_pin.sym} 1940 1070 0 1 {name=l155 lab=trimb1}
-C {lab_pin.sym} 1940 1040 0 1 {name=l156 lab=vdd}
-T {as MIN1} 2010 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1040 0 0 {name=MPU2 l=4u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1070 0 1 {name=l155 lab=vss}
+C {lab_pin.sym} 1940 1040 0 1 {name=l156 lab=vss}
+T {minimum inverter for the complement} 2010 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2240 1040 0 0 {name=MIP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2260 1010 0 1 {name=l157 lab=vdd}
-C {lab_pin.sym} 2220 1040 0 0 {name=l158 lab=vtrim}
-C {lab_pin.sym} 2260 1070 0 1 {name=l159 lab=tsrc2}
+C {lab_pin.sym} 2220 1040 0 0 {name=l158 lab=trim1}
+C {lab_pin.sym} 2260 1070 0 1 {name=l159 lab=trimb1}
 C {lab_pin.sym} 2260 1040 0 1 {name=l160 lab=vdd}
-T {4 trim units, steered by trim2} 2330 1020 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MSA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1270 0 1 {name=l161 lab=tsrc2}
-C {lab_pin.sym} -20 1300 0 0 {name=l162 lab=trim2}
-C {lab_pin.sym} 20 1330 0 1 {name=l163 lab=foldn}
-C {lab_pin.sym} 20 1300 0 1 {name=l164 lab=vss}
-T {a set bit steers to foldn, which lowers outp - outn} 90 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 1300 0 0 {name=MSB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MIN1} 2330 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1300 0 0 {name=MPU2 l=4u w=4u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l161 lab=vdd}
+C {lab_pin.sym} -20 1300 0 0 {name=l162 lab=vtrim}
+C {lab_pin.sym} 20 1330 0 1 {name=l163 lab=tsrc2}
+C {lab_pin.sym} 20 1300 0 1 {name=l164 lab=vdd}
+T {4 trim units, steered by trim2} 90 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 1300 0 0 {name=MSA2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1270 0 1 {name=l165 lab=tsrc2}
-C {lab_pin.sym} 300 1300 0 0 {name=l166 lab=trimb2}
-C {lab_pin.sym} 340 1330 0 1 {name=l167 lab=foldp}
+C {lab_pin.sym} 300 1300 0 0 {name=l166 lab=trim2}
+C {lab_pin.sym} 340 1330 0 1 {name=l167 lab=foldn}
 C {lab_pin.sym} 340 1300 0 1 {name=l168 lab=vss}
-T {as MSA2} 410 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=MIN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1270 0 1 {name=l169 lab=trimb2}
-C {lab_pin.sym} 620 1300 0 0 {name=l170 lab=trim2}
-C {lab_pin.sym} 660 1330 0 1 {name=l171 lab=vss}
+T {a set bit steers to foldn, which lowers outp - outn} 410 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 1300 0 0 {name=MSB2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 660 1270 0 1 {name=l169 lab=tsrc2}
+C {lab_pin.sym} 620 1300 0 0 {name=l170 lab=trimb2}
+C {lab_pin.sym} 660 1330 0 1 {name=l171 lab=foldp}
 C {lab_pin.sym} 660 1300 0 1 {name=l172 lab=vss}
-T {minimum inverter for the complement} 730 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 1300 0 0 {name=MIP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 980 1270 0 1 {name=l173 lab=vdd}
+T {as MSA2} 730 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1300 0 0 {name=MIN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 980 1270 0 1 {name=l173 lab=trimb2}
 C {lab_pin.sym} 940 1300 0 0 {name=l174 lab=trim2}
-C {lab_pin.sym} 980 1330 0 1 {name=l175 lab=trimb2}
-C {lab_pin.sym} 980 1300 0 1 {name=l176 lab=vdd}
-T {as MIN2} 1050 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1300 0 0 {name=MPU3 l=4u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 1330 0 1 {name=l175 lab=vss}
+C {lab_pin.sym} 980 1300 0 1 {name=l176 lab=vss}
+T {minimum inverter for the complement} 1050 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1280 1300 0 0 {name=MIP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1300 1270 0 1 {name=l177 lab=vdd}
-C {lab_pin.sym} 1260 1300 0 0 {name=l178 lab=vtrim}
-C {lab_pin.sym} 1300 1330 0 1 {name=l179 lab=tsrc3}
+C {lab_pin.sym} 1260 1300 0 0 {name=l178 lab=trim2}
+C {lab_pin.sym} 1300 1330 0 1 {name=l179 lab=trimb2}
 C {lab_pin.sym} 1300 1300 0 1 {name=l180 lab=vdd}
-T {8 trim units, steered by trim3} 1370 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1300 0 0 {name=MSA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 1270 0 1 {name=l181 lab=tsrc3}
-C {lab_pin.sym} 1580 1300 0 0 {name=l182 lab=trim3}
-C {lab_pin.sym} 1620 1330 0 1 {name=l183 lab=foldn}
-C {lab_pin.sym} 1620 1300 0 1 {name=l184 lab=vss}
-T {a set bit steers to foldn, which lowers outp - outn} 1690 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1300 0 0 {name=MSB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MIN2} 1370 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1300 0 0 {name=MPU3 l=4u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1270 0 1 {name=l181 lab=vdd}
+C {lab_pin.sym} 1580 1300 0 0 {name=l182 lab=vtrim}
+C {lab_pin.sym} 1620 1330 0 1 {name=l183 lab=tsrc3}
+C {lab_pin.sym} 1620 1300 0 1 {name=l184 lab=vdd}
+T {8 trim units, steered by trim3} 1690 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1920 1300 0 0 {name=MSA3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1940 1270 0 1 {name=l185 lab=tsrc3}
-C {lab_pin.sym} 1900 1300 0 0 {name=l186 lab=trimb3}
-C {lab_pin.sym} 1940 1330 0 1 {name=l187 lab=foldp}
+C {lab_pin.sym} 1900 1300 0 0 {name=l186 lab=trim3}
+C {lab_pin.sym} 1940 1330 0 1 {name=l187 lab=foldn}
 C {lab_pin.sym} 1940 1300 0 1 {name=l188 lab=vss}
-T {as MSA3} 2010 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1300 0 0 {name=MIN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2260 1270 0 1 {name=l189 lab=trimb3}
-C {lab_pin.sym} 2220 1300 0 0 {name=l190 lab=trim3}
-C {lab_pin.sym} 2260 1330 0 1 {name=l191 lab=vss}
+T {a set bit steers to foldn, which lowers outp - outn} 2010 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2240 1300 0 0 {name=MSB3 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2260 1270 0 1 {name=l189 lab=tsrc3}
+C {lab_pin.sym} 2220 1300 0 0 {name=l190 lab=trimb3}
+C {lab_pin.sym} 2260 1330 0 1 {name=l191 lab=foldp}
 C {lab_pin.sym} 2260 1300 0 1 {name=l192 lab=vss}
-T {minimum inverter for the complement} 2330 1280 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1560 0 0 {name=MIP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1530 0 1 {name=l193 lab=vdd}
+T {as MSA3} 2330 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1560 0 0 {name=MIN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1530 0 1 {name=l193 lab=trimb3}
 C {lab_pin.sym} -20 1560 0 0 {name=l194 lab=trim3}
-C {lab_pin.sym} 20 1590 0 1 {name=l195 lab=trimb3}
-C {lab_pin.sym} 20 1560 0 1 {name=l196 lab=vdd}
-T {as MIN3} 90 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 320 1560 0 0 {name=MPU4 l=4u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1590 0 1 {name=l195 lab=vss}
+C {lab_pin.sym} 20 1560 0 1 {name=l196 lab=vss}
+T {minimum inverter for the complement} 90 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 1560 0 0 {name=MIP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 1530 0 1 {name=l197 lab=vdd}
-C {lab_pin.sym} 300 1560 0 0 {name=l198 lab=vtrim}
-C {lab_pin.sym} 340 1590 0 1 {name=l199 lab=tsrc4}
+C {lab_pin.sym} 300 1560 0 0 {name=l198 lab=trim3}
+C {lab_pin.sym} 340 1590 0 1 {name=l199 lab=trimb3}
 C {lab_pin.sym} 340 1560 0 1 {name=l200 lab=vdd}
-T {16 trim units, steered by trim4} 410 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 1560 0 0 {name=MSA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 660 1530 0 1 {name=l201 lab=tsrc4}
-C {lab_pin.sym} 620 1560 0 0 {name=l202 lab=trim4}
-C {lab_pin.sym} 660 1590 0 1 {name=l203 lab=foldn}
-C {lab_pin.sym} 660 1560 0 1 {name=l204 lab=vss}
-T {a set bit steers to foldn, which lowers outp - outn} 730 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 1560 0 0 {name=MSB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {as MIN3} 410 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 1560 0 0 {name=MPU4 l=4u w=16u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 1530 0 1 {name=l201 lab=vdd}
+C {lab_pin.sym} 620 1560 0 0 {name=l202 lab=vtrim}
+C {lab_pin.sym} 660 1590 0 1 {name=l203 lab=tsrc4}
+C {lab_pin.sym} 660 1560 0 1 {name=l204 lab=vdd}
+T {16 trim units, steered by trim4} 730 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 1560 0 0 {name=MSA4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 1530 0 1 {name=l205 lab=tsrc4}
-C {lab_pin.sym} 940 1560 0 0 {name=l206 lab=trimb4}
-C {lab_pin.sym} 980 1590 0 1 {name=l207 lab=foldp}
+C {lab_pin.sym} 940 1560 0 0 {name=l206 lab=trim4}
+C {lab_pin.sym} 980 1590 0 1 {name=l207 lab=foldn}
 C {lab_pin.sym} 980 1560 0 1 {name=l208 lab=vss}
-T {as MSA4} 1050 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1560 0 0 {name=MIN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1300 1530 0 1 {name=l209 lab=trimb4}
-C {lab_pin.sym} 1260 1560 0 0 {name=l210 lab=trim4}
-C {lab_pin.sym} 1300 1590 0 1 {name=l211 lab=vss}
+T {a set bit steers to foldn, which lowers outp - outn} 1050 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1560 0 0 {name=MSB4 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1300 1530 0 1 {name=l209 lab=tsrc4}
+C {lab_pin.sym} 1260 1560 0 0 {name=l210 lab=trimb4}
+C {lab_pin.sym} 1300 1590 0 1 {name=l211 lab=foldp}
 C {lab_pin.sym} 1300 1560 0 1 {name=l212 lab=vss}
-T {minimum inverter for the complement} 1370 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1560 0 0 {name=MIP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 1530 0 1 {name=l213 lab=vdd}
+T {as MSA4} 1370 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1560 0 0 {name=MIN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 1530 0 1 {name=l213 lab=trimb4}
 C {lab_pin.sym} 1580 1560 0 0 {name=l214 lab=trim4}
-C {lab_pin.sym} 1620 1590 0 1 {name=l215 lab=trimb4}
-C {lab_pin.sym} 1620 1560 0 1 {name=l216 lab=vdd}
-T {as MIN4} 1690 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1920 1560 0 0 {name=RD1 w=1u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 1920 1530 0 0 {name=l217 lab=cs1a}
-C {lab_pin.sym} 1920 1590 0 0 {name=l218 lab=cs1b}
-T {dda degeneration 137 kohm rhigh, steers fully at about +-0.24 V a side} 1960 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 2240 1560 0 0 {name=RD2 w=1u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 2240 1530 0 0 {name=l219 lab=cs2a}
-C {lab_pin.sym} 2240 1590 0 0 {name=l220 lab=cs2b}
-T {as RD1} 2280 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 1820 0 0 {name=CLP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 0 1790 0 0 {name=l221 lab=outp}
-C {lab_pin.sym} 0 1850 0 0 {name=l222 lab=vss}
-T {0.6 pF to ground, the common-mode load} 40 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=CLN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
-C {lab_pin.sym} 320 1790 0 0 {name=l223 lab=outn}
-C {lab_pin.sym} 320 1850 0 0 {name=l224 lab=vss}
-T {as CLP} 360 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CLD model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
-C {lab_pin.sym} 640 1790 0 0 {name=l225 lab=outp}
-C {lab_pin.sym} 640 1850 0 0 {name=l226 lab=outn}
-T {0.73 pF across the outputs loads the differential loop alone, so the cmfb loop crosses over above the clock} 680 1860 0 0 0.2 0.2 {}
-C {capa.sym} 960 1820 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 1790 0 0 {name=l227 lab=foldn}
-C {lab_pin.sym} 960 1850 0 0 {name=l228 lab=vss}
-C {capa.sym} 1280 1820 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1280 1790 0 0 {name=l229 lab=foldp}
-C {lab_pin.sym} 1280 1850 0 0 {name=l230 lab=vss}
-C {capa.sym} 1600 1820 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 1790 0 0 {name=l231 lab=tail}
-C {lab_pin.sym} 1600 1850 0 0 {name=l232 lab=vss}
-C {capa.sym} 1920 1820 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1920 1790 0 0 {name=l233 lab=srcn}
-C {lab_pin.sym} 1920 1850 0 0 {name=l234 lab=vss}
-C {capa.sym} 2240 1820 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 1790 0 0 {name=l235 lab=srcp}
-C {lab_pin.sym} 2240 1850 0 0 {name=l236 lab=vss}
-C {capa.sym} 0 2080 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2050 0 0 {name=l237 lab=vcmfb}
-C {lab_pin.sym} 0 2110 0 0 {name=l238 lab=vss}
-C {capa.sym} 320 2080 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 2050 0 0 {name=l239 lab=cmx}
-C {lab_pin.sym} 320 2110 0 0 {name=l240 lab=vss}
-C {capa.sym} 640 2080 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 2050 0 0 {name=l241 lab=cs1a}
-C {lab_pin.sym} 640 2110 0 0 {name=l242 lab=vss}
-C {capa.sym} 960 2080 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 2050 0 0 {name=l243 lab=cs2a}
-C {lab_pin.sym} 960 2110 0 0 {name=l244 lab=vss}
-C {capa.sym} 1280 2080 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1280 2050 0 0 {name=l245 lab=vbn2}
-C {lab_pin.sym} 1280 2110 0 0 {name=l246 lab=vss}
-C {capa.sym} 1600 2080 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 2050 0 0 {name=l247 lab=vbp2}
-C {lab_pin.sym} 1600 2110 0 0 {name=l248 lab=vss}
-C {capa.sym} 1920 2080 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1920 2050 0 0 {name=l249 lab=vtrim}
-C {lab_pin.sym} 1920 2110 0 0 {name=l250 lab=vss}
-C {capa.sym} 2240 2080 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 2050 0 0 {name=l251 lab=outp}
-C {lab_pin.sym} 2240 2110 0 0 {name=l252 lab=vss}
-C {capa.sym} 0 2340 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2310 0 0 {name=l253 lab=outn}
-C {lab_pin.sym} 0 2370 0 0 {name=l254 lab=vss}
-T {wire loads, estimated until the layout exists} 960 1880 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1620 1590 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 1620 1560 0 1 {name=l216 lab=vss}
+T {minimum inverter for the complement} 1690 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1920 1560 0 0 {name=MIP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1940 1530 0 1 {name=l217 lab=vdd}
+C {lab_pin.sym} 1900 1560 0 0 {name=l218 lab=trim4}
+C {lab_pin.sym} 1940 1590 0 1 {name=l219 lab=trimb4}
+C {lab_pin.sym} 1940 1560 0 1 {name=l220 lab=vdd}
+T {as MIN4} 2010 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 2240 1560 0 0 {name=RD1 w=1u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2240 1530 0 0 {name=l221 lab=cs1a}
+C {lab_pin.sym} 2240 1590 0 0 {name=l222 lab=cs1b}
+T {dda degeneration 137 kohm rhigh, steers fully at about +-0.24 V a side} 2280 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 0 1820 0 0 {name=RD2 w=1u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 0 1790 0 0 {name=l223 lab=cs2a}
+C {lab_pin.sym} 0 1850 0 0 {name=l224 lab=cs2b}
+T {as RD1} 40 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 320 1820 0 0 {name=CLP model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 320 1790 0 0 {name=l225 lab=outp}
+C {lab_pin.sym} 320 1850 0 0 {name=l226 lab=vss}
+T {0.6 pF to ground, the common-mode load} 360 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CLN model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 640 1790 0 0 {name=l227 lab=outn}
+C {lab_pin.sym} 640 1850 0 0 {name=l228 lab=vss}
+T {as CLP} 680 1860 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 960 1820 0 0 {name=CLD model=cap_cmim w=22u l=22u m=1 spiceprefix=X}
+C {lab_pin.sym} 960 1790 0 0 {name=l229 lab=outp}
+C {lab_pin.sym} 960 1850 0 0 {name=l230 lab=outn}
+T {0.73 pF across the outputs loads the differential loop alone, so the cmfb loop crosses over above the clock} 1000 1860 0 0 0.2 0.2 {}
+C {capa.sym} 1280 1820 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1280 1790 0 0 {name=l231 lab=foldn}
+C {lab_pin.sym} 1280 1850 0 0 {name=l232 lab=vss}
+C {capa.sym} 1600 1820 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 1790 0 0 {name=l233 lab=foldp}
+C {lab_pin.sym} 1600 1850 0 0 {name=l234 lab=vss}
+C {capa.sym} 1920 1820 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1920 1790 0 0 {name=l235 lab=tail}
+C {lab_pin.sym} 1920 1850 0 0 {name=l236 lab=vss}
+C {capa.sym} 2240 1820 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2240 1790 0 0 {name=l237 lab=srcn}
+C {lab_pin.sym} 2240 1850 0 0 {name=l238 lab=vss}
+C {capa.sym} 0 2080 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2050 0 0 {name=l239 lab=srcp}
+C {lab_pin.sym} 0 2110 0 0 {name=l240 lab=vss}
+C {capa.sym} 320 2080 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 320 2050 0 0 {name=l241 lab=vcmfb}
+C {lab_pin.sym} 320 2110 0 0 {name=l242 lab=vss}
+C {capa.sym} 640 2080 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
+C {lab_pin.sym} 640 2050 0 0 {name=l243 lab=cmx}
+C {lab_pin.sym} 640 2110 0 0 {name=l244 lab=vss}
+C {capa.sym} 960 2080 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 960 2050 0 0 {name=l245 lab=cs1a}
+C {lab_pin.sym} 960 2110 0 0 {name=l246 lab=vss}
+C {capa.sym} 1280 2080 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1280 2050 0 0 {name=l247 lab=cs2a}
+C {lab_pin.sym} 1280 2110 0 0 {name=l248 lab=vss}
+C {capa.sym} 1600 2080 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1600 2050 0 0 {name=l249 lab=vbn2}
+C {lab_pin.sym} 1600 2110 0 0 {name=l250 lab=vss}
+C {capa.sym} 1920 2080 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 1920 2050 0 0 {name=l251 lab=vbp2}
+C {lab_pin.sym} 1920 2110 0 0 {name=l252 lab=vss}
+C {capa.sym} 2240 2080 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 2240 2050 0 0 {name=l253 lab=vtrim}
+C {lab_pin.sym} 2240 2110 0 0 {name=l254 lab=vss}
+C {capa.sym} 0 2340 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 0 2310 0 0 {name=l255 lab=outp}
+C {lab_pin.sym} 0 2370 0 0 {name=l256 lab=vss}
+C {capa.sym} 320 2340 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire load"}
+C {lab_pin.sym} 320 2310 0 0 {name=l257 lab=outn}
+C {lab_pin.sym} 320 2370 0 0 {name=l258 lab=vss}
+T {wire loads, estimated until the layout exists} 1280 1880 0 0 0.2 0.2 {}
 T {typed out by xschem/generate/alkor_ota.py, change it there and run it again} -400 2600 0 0 0.2 0.2 {}

@@ -29,9 +29,9 @@ DEVICES = [
     ("n", "MNC2", "24u", "3u", 1, "outp", "vbn2", "foldp", "vss", "as MNC1"),
     ("p", "MPC1", "16u", "1u", 2, "outn", "vbp2", "srcn", "vdd", "pmos cascode 16u/1u"),
     ("p", "MPC2", "16u", "1u", 2, "outp", "vbp2", "srcp", "vdd", "as MPC1"),
-    ("p", "MPS1", "34u", "1u", 17, "srcn", "vcmfb", "vdd", "vdd",
-     "top source 17 fingers against 8 in MPY, so the dda balances at vcm with a 5 uA branch"),
-    ("p", "MPS2", "34u", "1u", 17, "srcp", "vcmfb", "vdd", "vdd", "as MPS1"),
+    ("p", "MPS1", "32u", "1u", 16, "srcn", "vcmfb", "vdd", "vdd",
+     "top source 16 fingers against 8 in MPY, so the dda balances near vcm with a 5 uA branch"),
+    ("p", "MPS2", "32u", "1u", 16, "srcp", "vcmfb", "vdd", "vdd", "as MPS1"),
 
     # cmfb tails
     ("n", "MNT1A", "6u", "6u", 2, "cs1a", "ibias_p", "vss", "vss", "two 0.625 uA fingers for each dda half"),
@@ -51,8 +51,10 @@ DEVICES = [
 
     # cascode bias
     ("p", "MPB2", "6u", "1u", 1, "vbn2", "ibias_n", "vdd", "vdd", "one 2.5 uA finger of MPB"),
-    ("n", "MNB2", "0.7u", "4u", 1, "vbn2", "vbn2", "vss", "vss",
-     "narrow diode sets vbn2 so the folding nodes sit near 0.25 to 0.35 V"),
+    ("n", "MNB2", "12u", "3u", 1, "vbn2", "vbn2", "cbias", "vss",
+     "diode at the current density of MNC1, so vbn2 less one cascode gate-source voltage is the drop across MNB4"),
+    ("n", "MNB4", "2u", "6u", 1, "cbias", "vbn2", "vss", "vss",
+     "in triode under MNB2, holds the folding nodes 65 to 110 mV above the sinks' saturation voltage from -40 C to 105 C"),
     ("n", "MNB3", "12u", "6u", 4, "vbp2", "ibias_p", "vss", "vss", "4 fingers of MNB, 2.5 uA"),
     ("p", "MPB3", "1u", "2u", 1, "vbp2", "vbp2", "vdd", "vdd", "narrow diode sets vbp2"),
 
