@@ -69,8 +69,8 @@ rhigh segments 4% long
 ----------------------
 
 The input and DAC resistor segments measured 104.3 kohm for 100 kohm, because the model
-narrows the width by 0.08 um where the schematic's value formula takes 0.04 um. The
-segment length is now 67.54 um.
+narrows the width by 0.08 um where the schematic's value formula takes 0.04 um. Segment
+lengths are set from an operating point of the model (135.2 um for 200 kohm).
 
 Comparator hysteresis
 ---------------------
@@ -126,3 +126,83 @@ operating point. The bench now sweeps a chain of codes that only turns bits on (
 7, 15, 31), adds up the five bit weights for the other codes, and corrects each offset for
 the measured loop gain. A sample takes 2 s to 3 s, and the table agrees with the per-code
 sweeps within 40 uV.
+
+Integrator OTA compressed at every large-current clock
+------------------------------------------------------
+
+In the first build the OTA's output branches carried 2 uA to 3 uA, while a clock with the
+bit high at -0.6 V asks the integrator for 1.9 uA a side at tt and over 3 uA at the fast
+corner (400 kohm rhigh at bcs and 105 C). The cascode branch on one side nearly cut off
+for the whole clock, the virtual grounds moved apart by 47 mV at the fast corner instead
+of about 15 mV, and their common mode fell by 20 mV to 50 mV until the CMFB loop, which
+crossed over at 0.6 MHz to 1.2 MHz, brought it back. The error depends on each clock's
+current, so it does not cancel in the loop.
+
+The integrator now takes half the current (Rin = Rdac = 800 kohm, Cint = 6 pF, the same
+RC), and the OTA's output branches carry 5 uA at tt, 4.4 times the full-scale integrator
+current, and 3.9 to 4.6 times at the other corners because the bias tracks rhigh. The
+gain lost to the larger branch current was recovered with 1 um input devices, which raise
+the resistance at the folding nodes, and 3 um NMOS cascodes. The CMFB now crosses over at
+2.2 MHz to 4.6 MHz: its top sources are 1 um long, which keeps the vcmfb pole above
+10 MHz, and 0.73 pF of the output load sits across the outputs, where it loads the
+differential loop only.
+
+The lin bench measures the effect as the integrator's drift per period under the loop's
+own bit pattern at seven levels. On the first build's schematics (lin run outside CI on
+them) it read an INL of 0.83, 0.86 and 0.71 LSB at tt, slow and fast, with peak
+virtual-ground separations of 42, 32 and 101 mV and common-mode dips of 50, 59 and 26 mV.
+The same bench on this design reads 0.05, 0.02 and 0.12 LSB, 14, 11 and 19 mV, and 9, 6
+and 4 mV (lin at tt, slow and fast on the schematic). The conversion bench with the
+corrected count, run on both designs at the slow and fast corners, gives corrected count
+errors at -0.6, 0 and +0.6 V of +0.28, (no result), -0.20 and +0.52, +0.07, -0.38 counts on
+the first build, and +0.09, +0.04, -0.01 and +0.16, +0.07, -0.03 counts now. The first
+build's run at slow and 0 V stopped with a time step too small.
+
+.. image:: figures/integrator_fast.png
+
+The figure (doc/figures/plot_integrator.py on the conv runs at the fast corner and
+-0.6 V) shows the state across the integrating capacitors, the virtual-ground difference
+and their common mode with the bit. In the first build the virtual grounds separate more
+and more through the clock with the bit high, and their common mode falls by 20 mV.
+
+First conversion started far from the loop's range
+--------------------------------------------------
+
+The first build's slow-corner count errors of +1.67 and +1.33 at -0.6 and +0.6 V came
+partly from the bench. With only the outputs given an initial condition, the operating
+point put the virtual grounds at the mean of their input and DAC voltages, 0.225 V and
+0.675 V, so the integrator started 0.45 V from its range and was still 2.2 count charges
+away when counting began 32 clocks later at -0.6 V. The integrator now starts discharged,
+with its virtual grounds at vref/2, as it does at power-up. The same bench on the first
+build's schematics then reads +0.67 and +0.33 counts at slow.
+
+lin bench: state read at the outputs alone
+------------------------------------------
+
+The first lin bench took the integrator state as outn - outp and read a count charge 35%
+below the expected 187 mV at tt. While the virtual grounds sit apart by +-14 mV, the
+outputs do not hold the capacitor charge, and each DAC edge moves them by the change of
+that separation. The state is now the voltage across the capacitors, (outn - vgp) -
+(outp - vgn), and the count charge reads 173 mV, the rest being the switch and source
+resistance in the DAC path.
+
+lin bench: flip-flop started on the minority bit
+------------------------------------------------
+
+The operating point left the DAC flip-flop in either state. Where it held the minority
+bit, the first clock added a whole extra step, and the integrator ran a count charge
+outside the range that the loop would give it (342 mV instead of 160 mV of state at tt).
+The flip-flop's nodes now start at the majority bit of each level.
+
+Cascode out of saturation when hot at 1.08 V
+--------------------------------------------
+
+The crossing runs found the OTA gain at 52.9 dB with ff devices and at 47.3 dB with ss
+devices and bcs passives, both at 105 C and 1.08 V. A single narrow diode set the NMOS
+cascode gate, and its overdrive grows with temperature, so the folding nodes rose from
+0.22 V at -40 C to 0.37 V at 105 C and left the cascodes 0.13 V against a saturation
+voltage of 0.17 V at the lowest supply. The cascode gate now comes from a diode at the
+cascodes' current density stacked on a long device in triode, which holds the folding
+nodes 65 mV to 110 mV above the sinks' saturation voltage at every corner. The gain at
+those two crossings is now 58.4 dB and 57.6 dB, and 0.7 dB to 0.9 dB higher at the three
+sign-off corners.

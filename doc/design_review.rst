@@ -149,3 +149,84 @@ run on the shortest bench that shows it, and each one that held is below with it
        counts again.
      - alkor_ctrl (RECOVER_CLOCKS); the controller and model case that steps from over
        range to +0.6 V is pending with the controller bench
+
+Review of the first build
+-------------------------
+
+The first build's netlists and the waveforms of one conversion at -0.6 V at each corner
+(integrator outputs, virtual grounds, bit and DAC ends) were read, and the plan of the
+next steps was checked against them by hand calculation. The cases below held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - The OTA compresses at every clock with a large integrator current. At -0.6 V with
+       the bit high the virtual grounds sit 31 mV apart at tt and 47 mV at the fast corner
+       for the whole clock, against about 15 mV for a linear OTA, and their common mode
+       falls by 40 mV to 50 mV. The output branches carry 2 uA to 3 uA against 1.9 uA to
+       3.7 uA of integrator current, and the CMFB loop crosses over below the clock.
+     - high
+     - Rin = Rdac = 800 kohm with Cint = 6 pF a side halves the current at the same RC.
+       The output branches carry 5 uA at tt, 3.9 to 4.6 times the full-scale integrator
+       current at every corner, and the CMFB loop crosses over at 2.2 MHz to 4.6 MHz.
+     - lin at every corner (lin_inl), conv at every corner (count_corrected); the
+       waveforms before and after are in the design notes
+   * - 16
+     - A test that compares two bit patterns at 0 V cannot see this error, because every
+       clock at 0 V carries the same current and a per-clock error cancels in the
+       difference. A model term per transition would also put its largest error at
+       mid-scale, where the transistors show none.
+     - high
+     - lin drives the front end with the loop's own periodic pattern at seven levels of
+       simple-fraction density (0, +-1/3, +-2/3, +-8/9 of full scale) and reports the
+       integrator drift per period as the count error at each level.
+     - lin at every corner, and its tests on waveforms of known drift
+   * - 17
+     - Tripling the output branch current at unchanged lengths costs 5 dB to 11 dB of
+       gain and takes the fast corner below 55 dB.
+     - high
+     - The integrator current was halved first. The input devices went to 1 um, which
+       raises the resistance at the folding nodes, and the NMOS cascodes to 3 um. The
+       schematic's gain is 61.5, 63.0 and 60.2 dB at tt, slow and fast.
+     - ota_ac at every corner (ota_gain), on the extracted OTA
+   * - 18
+     - The model's INL is never checked where the error is. At tt and fast the 128-clock
+       counts are the ideal ones rounded, a single 1024-clock conversion carries one LSB
+       of quantization, and the agreement row allows one count in 128.
+     - high
+     - conv prints the integrator state at the first and last counted clock and the count
+       corrected by their difference in units of the charge of one count, which carries
+       no quantization. The model bench compares corrected counts.
+     - conv at every corner (count_corrected); the model bench is pending
+   * - 19
+     - A calibration run on transistors with a shortened count per step cannot reproduce
+       the DC trim code, because at 1024 clocks a step one count is 1.76 mV, 2.4 trim
+       steps.
+     - medium
+     - Corrected conversions with cal high at the chosen code and at its two neighbours,
+       run side by side outside CI, check the search's last decisions.
+     - make cal, pending with the controller bench
+   * - 20
+     - CI time: lin at every corner, the model bench and the drawn core's checks add about
+       ten conversion-sized transients.
+     - medium
+     - lin runs 12 to 36 clocks a level, 150 clocks in all (2.4 CPU minutes at tt). The
+       circuit fault is aimed at the start-up bench. The model bench's conversion is its
+       only long run.
+     - .ci/run prints its wall time, recorded in the README
+   * - 21
+     - calleak read zero by construction, because ideal sources held every node of
+       alkor_rnet at its ideal value.
+     - low
+     - The OTA holds the virtual grounds through 10 Mohm across each Cint. The bench
+       judges the change of the offset at the OTA input between a full-scale and a
+       shorted input with cal high, with the gain from offset to output measured in the
+       same run by a 1 mV test offset.
+     - calleak at every corner (cal_leakage), and its tests with known leaks

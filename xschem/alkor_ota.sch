@@ -354,7 +354,7 @@ C {sg13g2_pr/rhigh.sym} 2240 1560 0 0 {name=RD1 w=1u l=100u model=rhigh body=vss
 C {lab_pin.sym} 2240 1530 0 0 {name=l221 lab=cs1a}
 C {lab_pin.sym} 2240 1590 0 0 {name=l222 lab=cs1b}
 T {dda degeneration 137 kohm rhigh, steers fully at about +-0.24 V a side} 2280 1600 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 0 1820 0 0 {name=RD2 w=1u l=70u model=rhigh body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rhigh.sym} 0 1820 0 0 {name=RD2 w=1u l=100u model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 0 1790 0 0 {name=l223 lab=cs2a}
 C {lab_pin.sym} 0 1850 0 0 {name=l224 lab=cs2b}
 T {as RD1} 40 1860 0 0 0.2 0.2 {}

@@ -69,7 +69,7 @@ RESISTORS = [
     # name, w, l, plus, minus, body, reason
     ("RD1", "1u", "100u", "cs1a", "cs1b", "vss",
      "dda degeneration 137 kohm rhigh, steers fully at about +-0.24 V a side"),
-    ("RD2", "1u", "70u", "cs2a", "cs2b", "vss", "as RD1"),
+    ("RD2", "1u", "100u", "cs2a", "cs2b", "vss", "as RD1"),
 ]
 
 
