@@ -39,4 +39,13 @@ rtrim2 trim2 vss 1meg
 rtrim1 trim1 vss 1meg
 rtrim0 trim0 vss 1meg
 rover overrange vss 1meg
+
+* the nets that the bench saves for the corrected count, held at rest
+rbit bit vss 1meg
+xmod vss standin_mod
+.ends
+
+.subckt standin_mod vss
+rvgp vgp vss 1meg
+rvgn vgn vss 1meg
 .ends
