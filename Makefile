@@ -3,13 +3,15 @@ CELLS := alkor_ota alkor_rnet alkor_comp alkor_dac alkor_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 COSIM := build/sim/alkor_ctrl_cosim.vvp
 CONFIG := signoff/alkor.toml
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT := build/layout/alkor_ota.gds
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES := conv lin ota_ac stb startup trim comp trimdir calleak
 
-.PHONY: all netlist rtl typ corners mc check test signoff layout pex model cal datasheet clean
+.PHONY: all netlist rtl typ corners mc check test signoff layout pex layout-png model cal datasheet clean
 
-all: netlist rtl
+all: netlist rtl layout
 
 netlist: $(NETLISTS)
 
@@ -19,6 +21,26 @@ build/netlist/%.spice: xschem/%.sch
 	@test -s $@
 
 rtl: $(COSIM)
+
+layout: $(LAYOUT)
+
+# magic leaves nSD and EXTBlock out of the rhigh cells, so they are added after it;
+# a failed script can leave magic at its prompt, hence the empty input
+$(LAYOUT): layout/alkor_ota.tcl layout/resistor_implants.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/alkor_ota.tcl < /dev/null > $(@D)/alkor_ota.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/alkor_ota.log; echo "make layout: magic wrote no $@"; exit 1; }
+	$(PYTHON) layout/resistor_implants.py $@
+
+pex: netlist layout
+	$(SIGNOFF) extract signoff/alkor_ota.toml
+
+layout-png: doc/alkor_ota_layout.png
+
+doc/alkor_ota_layout.png: $(LAYOUT) layout/plot_layout.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py \
+	  -rd gds=$(LAYOUT) -rd png=$@ -rd width=800
 
 # the benches run the controller with 128-clock conversions
 $(COSIM): rtl/alkor_ctrl.sv benches/alkor_ctrl_cosim.sv
@@ -51,7 +73,7 @@ signoff: all
 
 check: test signoff
 
-layout pex model cal datasheet:
+model cal datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)"
 	@exit 1
 

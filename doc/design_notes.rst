@@ -126,3 +126,83 @@ operating point. The bench now sweeps a chain of codes that only turns bits on (
 7, 15, 31), adds up the five bit weights for the other codes, and corrects each offset for
 the measured loop gain. A sample takes 2 s to 3 s, and the table agrees with the per-code
 sweeps within 40 uV.
+
+rhigh resistors missing from the extracted OTA
+----------------------------------------------
+
+The first extraction of the drawn OTA found no device at RD1 and RD2. Magic writes the
+kit's rhigh cell with pSD and SalBlock but without nSD (7/0) and EXTBlock (111/0), and
+without those layers the kit reads no resistor. `make layout` now runs
+layout/resistor_implants.py after Magic, which draws both layers over the resistor poly
+grown by 0.18 um, as the kit's own rhigh PCell does.
+
+Output ports not found on the capacitor plates
+----------------------------------------------
+
+The outp and outn labels were first placed on the TopMetal1 plates of CLP and CLN, which
+belong to the capacitor cells, and LVS reported both ports unlabelled because a port label
+must sit on a shape of the top cell. The labels now sit on the TopMetal1 bridges that join
+the plates, which are drawn in the top cell.
+
+DDA tail joined to vss
+----------------------
+
+LVS once found one end of RD1 (cs1b) on vss. The track list of the tail row named vss
+twice, which gave the row a seventh track, and the via pads on that top track overlapped
+the bottom of the metal2 source and drain columns of the sink row above, which are vss.
+Overlapping metal is no DRC error, so only LVS saw the short. Each net now has one track
+in a row, and the row procedure stops on a list that names a net twice.
+
+Metal1 minimum area at the small transistors
+--------------------------------------------
+
+Magic's DRC found metal1 pieces under 0.09 um2 on the unused gate heads of the steering
+switches and on the via pads of the 0.3 um inverter NMOS. The inverter transistors now
+have a gate contact on one side only, and the remaining unused heads and the small pads
+are grown to the minimum area.
+
+Phase margin lost to the folding node wiring
+--------------------------------------------
+
+The first extracted OTA gave a differential phase margin of 71.7 deg at the typical
+corner against 76.7 deg on the schematic. Removing the wiring capacitance node by node in
+the stability deck traced the loss to the folding nodes and to the trim outputs that the
+steering switches join to them. foldn and foldp carried 237 fF and 176 fF of wiring, of
+which 102 fF was coupling between them: their tracks lay side by side in every sink row,
+and the unused trim tracks ran the full width of the array. Each track now spans only the
+columns that use it, a vss track separates foldn from foldp, the sink and input pair
+tracks are 0.8 um apart and the trim tracks 0.55 um. The folding nodes now carry 92 fF and
+94 fF with 7 fF between them, and the margin is 73.2 deg.
+
+Layout rule rows refused by the OTA configuration
+-------------------------------------------------
+
+The project's rule script (layout/check_rules.py) was first a command bench of
+signoff/alkor_ota.toml. Kind analog asks a command bench for the cell it measures and then
+requires the command to read that cell's extracted netlist, which a geometric check has no
+use for, so each row ended in an error. The bench and its five rows (LU.b and the wide-metal
+spaces, at the typical corner only) now sit in signoff/alkor.toml, whose kind takes the
+project's own commands and their figures as printed.
+
+Gain bench fixture without a layout
+-----------------------------------
+
+With alkor_bias and alkor_rnet listed in signoff/alkor_ota.toml as cells without a layout,
+signoff held the OTA gain row to the schematic and failed it, although the figure was met.
+The two blocks are the fixture of the gain bench rather than parts of the OTA, so their
+schematic netlists are now included as plain SPICE in that configuration, and the row is
+judged on the extracted OTA.
+
+Linearity bench stops on the extracted OTA
+------------------------------------------
+
+With the extracted OTA the lin bench stopped at the typical corner with a time step too
+small at node vdd, first in level +18 at 1.75 us and, after the folding node changes, in
+level -18 at 12.25 us. The schematic without its wire loads stopped as well, while the
+schematic with them completed (0.053 LSB). Run one level to a session, level -18 completed
+once the two floating nets of the extraction (the bodies of RD1 and RD2) were taken out,
+but level -6 then stopped at 8.75 us, so the stop moves with small changes of the netlist,
+as it did in the conversion bench, and no fault of the OTA was found. The pins of the lower
+edge were then ended above the resistors, so that no wire crosses their bodies and couples
+into the DDA tails, and with that layout the bench completes at all three corners (0.057,
+0.027 and 0.117 LSB). Another change of the netlist may bring the stop back.

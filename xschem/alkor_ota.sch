@@ -364,47 +364,4 @@ C {sg13g2_pr/cap_cmim.sym} 640 1820 0 0 {name=CLD model=cap_cmim w=22u l=22u m=1
 C {lab_pin.sym} 640 1790 0 0 {name=l225 lab=outp}
 C {lab_pin.sym} 640 1850 0 0 {name=l226 lab=outn}
 T {0.73 pF across the outputs loads the differential loop alone, so the cmfb loop crosses over above the clock} 680 1860 0 0 0.2 0.2 {}
-C {capa.sym} 960 1820 0 0 {name=CW0 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 1790 0 0 {name=l227 lab=foldn}
-C {lab_pin.sym} 960 1850 0 0 {name=l228 lab=vss}
-C {capa.sym} 1280 1820 0 0 {name=CW1 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1280 1790 0 0 {name=l229 lab=foldp}
-C {lab_pin.sym} 1280 1850 0 0 {name=l230 lab=vss}
-C {capa.sym} 1600 1820 0 0 {name=CW2 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 1790 0 0 {name=l231 lab=tail}
-C {lab_pin.sym} 1600 1850 0 0 {name=l232 lab=vss}
-C {capa.sym} 1920 1820 0 0 {name=CW3 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1920 1790 0 0 {name=l233 lab=srcn}
-C {lab_pin.sym} 1920 1850 0 0 {name=l234 lab=vss}
-C {capa.sym} 2240 1820 0 0 {name=CW4 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 1790 0 0 {name=l235 lab=srcp}
-C {lab_pin.sym} 2240 1850 0 0 {name=l236 lab=vss}
-C {capa.sym} 0 2080 0 0 {name=CW5 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2050 0 0 {name=l237 lab=vcmfb}
-C {lab_pin.sym} 0 2110 0 0 {name=l238 lab=vss}
-C {capa.sym} 320 2080 0 0 {name=CW6 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 320 2050 0 0 {name=l239 lab=cmx}
-C {lab_pin.sym} 320 2110 0 0 {name=l240 lab=vss}
-C {capa.sym} 640 2080 0 0 {name=CW7 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 640 2050 0 0 {name=l241 lab=cs1a}
-C {lab_pin.sym} 640 2110 0 0 {name=l242 lab=vss}
-C {capa.sym} 960 2080 0 0 {name=CW8 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} 960 2050 0 0 {name=l243 lab=cs2a}
-C {lab_pin.sym} 960 2110 0 0 {name=l244 lab=vss}
-C {capa.sym} 1280 2080 0 0 {name=CW9 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1280 2050 0 0 {name=l245 lab=vbn2}
-C {lab_pin.sym} 1280 2110 0 0 {name=l246 lab=vss}
-C {capa.sym} 1600 2080 0 0 {name=CW10 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1600 2050 0 0 {name=l247 lab=vbp2}
-C {lab_pin.sym} 1600 2110 0 0 {name=l248 lab=vss}
-C {capa.sym} 1920 2080 0 0 {name=CW11 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1920 2050 0 0 {name=l249 lab=vtrim}
-C {lab_pin.sym} 1920 2110 0 0 {name=l250 lab=vss}
-C {capa.sym} 2240 2080 0 0 {name=CW12 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 2240 2050 0 0 {name=l251 lab=outp}
-C {lab_pin.sym} 2240 2110 0 0 {name=l252 lab=vss}
-C {capa.sym} 0 2340 0 0 {name=CW13 m=1 value=5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 2310 0 0 {name=l253 lab=outn}
-C {lab_pin.sym} 0 2370 0 0 {name=l254 lab=vss}
-T {wire loads, estimated until the layout exists} 960 1880 0 0 0.2 0.2 {}
-T {typed out by xschem/generate/alkor_ota.py, change it there and run it again} -400 2600 0 0 0.2 0.2 {}
+T {typed out by xschem/generate/alkor_ota.py, change it there and run it again} -400 2080 0 0 0.2 0.2 {}

@@ -95,10 +95,6 @@ CAPACITORS = [
      "0.73 pF across the outputs loads the differential loop alone, so the cmfb loop crosses over above the clock"),
 ]
 
-WIRE_LOADS = [("foldn", "5f"), ("foldp", "5f"), ("tail", "5f"), ("srcn", "3f"), ("srcp", "3f"),
-              ("vcmfb", "5f"), ("cmx", "3f"), ("cs1a", "2f"), ("cs2a", "2f"), ("vbn2", "5f"),
-              ("vbp2", "5f"), ("vtrim", "5f"), ("outp", "5f"), ("outn", "5f")]
-
 COLUMNS = 8
 PITCH_X = 320
 PITCH_Y = 260
@@ -114,7 +110,7 @@ def add_mos(sheet, index, row):
     sheet.mos(kind, name, x, y, w, l, drain, gate, source, bulk, ng=ng, note=note)
 
 
-# schgen has no kit resistor or mim capacitor, and its wire loads would be named C1 on
+# schgen has no kit resistor or mim capacitor
 def add_resistor(sheet, index, row):
     name, w, l, plus, minus, body, note = row
     x, y = place(index)
@@ -133,14 +129,6 @@ def add_capacitor(sheet, index, row):
     sheet.lab(x, y - 30, top, False)
     sheet.lab(x, y + 30, bottom, False)
     sheet.text(x + 40, y + 40, note)
-
-
-def add_wire_load(sheet, index, number, net, value):
-    x, y = place(index)
-    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=CW%d m=1 value=%s footprint=1206 "
-                       "device=\"wire load\"}" % (x, y, number, value))
-    sheet.lab(x, y - 30, net, False)
-    sheet.lab(x, y + 30, "vss", False)
 
 
 def build():
@@ -162,13 +150,6 @@ def build():
     for row in CAPACITORS:
         add_capacitor(sheet, index, row)
         index += 1
-
-    first = index
-    for number, (net, value) in enumerate(WIRE_LOADS):
-        add_wire_load(sheet, index, number, net, value)
-        index += 1
-    x, y = place(first)
-    sheet.text(x, y + 60, "wire loads, estimated until the layout exists")
 
     _, bottom = place(index + COLUMNS)
     return sheet, bottom

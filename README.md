@@ -92,8 +92,10 @@ make check    # the project's tests, then signoff run on every configuration in 
 `make netlist` writes the leaf netlists from xschem into `build/netlist/`, and `make rtl`
 compiles the controller for the conversion bench. `make corners` runs every bench at the
 three corners, and `make mc` runs the trim bench over 30 mismatch samples and the
-conversion over 3. `make layout`, `make pex`, `make model`, `make cal` and `make datasheet`
-are not built yet and stop with an error.
+conversion over 3. `make layout` draws the OTA core with Magic into
+`build/layout/alkor_ota.gds`, `make pex` extracts it into `build/extracted/alkor_ota.spice`,
+and `make layout-png` redraws `doc/alkor_ota_layout.png`. `make model`, `make cal` and
+`make datasheet` are not built yet and stop with an error.
 
 ## Tools
 
@@ -103,6 +105,8 @@ are not built yet and stop with an error.
 | ngspice 45 with XSPICE d_cosim and OSDI | every bench |
 | Icarus Verilog 13 (iverilog, vvp, ivlng) | the controller inside the conversion bench |
 | xschem | netlists of the leaf blocks |
+| Magic 8.3 | the OTA core layout from the kit's device generators |
+| KLayout | the layout picture in `doc/` |
 | Yosys with read_slang | synthesis check of the controller |
 | Python 3 with pytest and the klayout module | the trim bench, the schematic generators, the layout rule checks and the tests |
 | IHP SG13G2 PDK under `PDK_ROOT` | device models and standard cells |
