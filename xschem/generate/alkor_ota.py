@@ -51,10 +51,8 @@ DEVICES = [
 
     # cascode bias
     ("p", "MPB2", "6u", "1u", 1, "vbn2", "ibias_n", "vdd", "vdd", "one 2.5 uA finger of MPB"),
-    ("n", "MNB2", "12u", "3u", 1, "vbn2", "vbn2", "cbias", "vss",
-     "diode at the current density of MNC1, so vbn2 less one cascode gate-source voltage is the drop across MNB4"),
-    ("n", "MNB4", "2u", "6u", 1, "cbias", "vbn2", "vss", "vss",
-     "in triode under MNB2, holds the folding nodes 65 to 110 mV above the sinks' saturation voltage from -40 C to 105 C"),
+    ("n", "MNB2", "1.5u", "4u", 1, "vbn2", "vbn2", "vss", "vss",
+     "diode sets vbn2 so the folding nodes sit 60 to 90 mV above the sinks' saturation voltage from -40 C to 105 C"),
     ("n", "MNB3", "12u", "6u", 4, "vbp2", "ibias_p", "vss", "vss", "4 fingers of MNB, 2.5 uA"),
     ("p", "MPB3", "1u", "2u", 1, "vbp2", "vbp2", "vdd", "vdd", "narrow diode sets vbp2"),
 
@@ -97,10 +95,6 @@ CAPACITORS = [
      "0.73 pF across the outputs loads the differential loop alone, so the cmfb loop crosses over above the clock"),
 ]
 
-WIRE_LOADS = [("foldn", "5f"), ("foldp", "5f"), ("tail", "5f"), ("srcn", "3f"), ("srcp", "3f"),
-              ("vcmfb", "5f"), ("cmx", "3f"), ("cs1a", "2f"), ("cs2a", "2f"), ("vbn2", "5f"),
-              ("vbp2", "5f"), ("vtrim", "5f"), ("outp", "5f"), ("outn", "5f")]
-
 COLUMNS = 8
 PITCH_X = 320
 PITCH_Y = 260
@@ -116,7 +110,7 @@ def add_mos(sheet, index, row):
     sheet.mos(kind, name, x, y, w, l, drain, gate, source, bulk, ng=ng, note=note)
 
 
-# schgen has no kit resistor or mim capacitor, and its wire loads would be named C1 on
+# schgen has no kit resistor or mim capacitor
 def add_resistor(sheet, index, row):
     name, w, l, plus, minus, body, note = row
     x, y = place(index)
@@ -135,14 +129,6 @@ def add_capacitor(sheet, index, row):
     sheet.lab(x, y - 30, top, False)
     sheet.lab(x, y + 30, bottom, False)
     sheet.text(x + 40, y + 40, note)
-
-
-def add_wire_load(sheet, index, number, net, value):
-    x, y = place(index)
-    sheet.lines.append("C {capa.sym} %d %d 0 0 {name=CW%d m=1 value=%s footprint=1206 "
-                       "device=\"wire load\"}" % (x, y, number, value))
-    sheet.lab(x, y - 30, net, False)
-    sheet.lab(x, y + 30, "vss", False)
 
 
 def build():
@@ -164,13 +150,6 @@ def build():
     for row in CAPACITORS:
         add_capacitor(sheet, index, row)
         index += 1
-
-    first = index
-    for number, (net, value) in enumerate(WIRE_LOADS):
-        add_wire_load(sheet, index, number, net, value)
-        index += 1
-    x, y = place(first)
-    sheet.text(x, y + 60, "wire loads, estimated until the layout exists")
 
     _, bottom = place(index + COLUMNS)
     return sheet, bottom
