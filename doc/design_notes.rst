@@ -198,14 +198,17 @@ Cascode out of saturation when hot at 1.08 V
 --------------------------------------------
 
 The crossing runs found the OTA gain at 52.9 dB with ff devices and at 47.3 dB with ss
-devices and bcs passives, both at 105 C and 1.08 V. A single narrow diode set the NMOS
-cascode gate, and its overdrive grows with temperature, so the folding nodes rose from
-0.22 V at -40 C to 0.37 V at 105 C and left the cascodes 0.13 V against a saturation
-voltage of 0.17 V at the lowest supply. The cascode gate now comes from a diode at the
-cascodes' current density stacked on a long device in triode, which holds the folding
-nodes 65 mV to 110 mV above the sinks' saturation voltage at every corner. The gain at
-those two crossings is now 58.4 dB and 57.6 dB, and 0.7 dB to 0.9 dB higher at the three
-sign-off corners.
+devices and bcs passives, both at 105 C and 1.08 V. The narrow diode that set the NMOS
+cascode gate (0.7 um by 4 um) runs in strong inversion, and its overdrive grows with
+temperature, so the folding nodes rose from 0.22 V at -40 C to 0.37 V at 105 C and left
+the cascodes 0.13 V against a saturation voltage of 0.17 V at the lowest supply. A
+stacked bias (a diode at the cascodes' current density over a long device in triode)
+and wider single diodes were simulated at six corners. The single diode of 1.5 um by
+4 um did as well as the stack, holding the folding nodes 60 mV to 90 mV above the sinks'
+saturation voltage at every corner, and it is the one used. The schematic's gain at the
+two crossings is now 58.6 dB and 57.7 dB, and 0.8 dB to 1.1 dB higher at the three
+sign-off corners. The hot corner at 1.08 V with ss devices and bcs passives is kept as
+the corner hot_low of signoff/alkor_ota.toml, where the extracted OTA reads 57.1 dB.
 
 rhigh resistors missing from the extracted OTA
 ----------------------------------------------
