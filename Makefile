@@ -6,13 +6,14 @@ COSIM_LONG := build/sim/alkor_ctrl_cosim_1024.vvp
 CONFIG := signoff/alkor.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/alkor_ota.gds
+EXTRACTED := build/extracted/alkor_ota_merged.spice
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES := conv lin ota_ac stb startup trim comp trimdir calleak
 
 .PHONY: all netlist rtl typ corners crossings mc check test signoff layout pex layout-png model cal datasheet clean
 
-all: netlist rtl layout
+all: netlist rtl layout pex
 
 netlist: $(NETLISTS)
 
@@ -34,8 +35,12 @@ $(LAYOUT): layout/alkor_ota.tcl layout/resistor_implants.py
 	@test -s $@ || { tail -20 $(@D)/alkor_ota.log; echo "make layout: magic wrote no $@"; exit 1; }
 	$(PYTHON) layout/resistor_implants.py $@
 
-pex: netlist layout
+pex: $(EXTRACTED)
+
+# magic extracts each finger as a device of its own, so the simulated netlist merges them
+$(EXTRACTED): $(LAYOUT) build/netlist/alkor_ota.spice layout/merge_fingers.py
 	$(SIGNOFF) extract signoff/alkor_ota.toml
+	$(PYTHON) layout/merge_fingers.py build/extracted/alkor_ota.spice $@
 
 layout-png: doc/alkor_ota_layout.png
 
