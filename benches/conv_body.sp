@@ -19,6 +19,9 @@ rinn vinns vinn {rsource}
 * bench clock, 2 mhz with 2 ns edges
 vclk clks 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
 rclk clks clk 200
+* the clock pin carries its net's 1 pF: unloaded, the pin follows the ramp so exactly that
+* the time step grows into the buffer's switching and then collapses
+cclk clk 0 1p
 vrst rsts 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rsts rst_n 1k
 vcalen cal_en 0 0

@@ -25,6 +25,9 @@ rinn vinns vinn {rsource}
 * bench clock as in the conversion bench, buffered by a kit cell
 vclk clks 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
 rclk clks clk 200
+* the clock pin carries its net's 1 pF: unloaded, the pin follows the ramp so exactly that
+* the time step grows into the buffer's switching and then collapses
+cclk clk 0 1p
 xclkbuf clkm clk vdd 0 sg13g2_buf_2
 
 * the bit pattern replaces the comparator decision, and changes just after each rising edge
