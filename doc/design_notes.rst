@@ -276,16 +276,47 @@ The two blocks are the fixture of the gain bench rather than parts of the OTA, s
 schematic netlists are now included as plain SPICE in that configuration, and the row is
 judged on the extracted OTA.
 
-Linearity bench stops on the extracted OTA
-------------------------------------------
+Linearity and conversion benches stop with a time step too small
+----------------------------------------------------------------
 
 With the extracted OTA the lin bench stopped at the typical corner with a time step too
 small at node vdd, first in level +18 at 1.75 us and, after the folding node changes, in
-level -18 at 12.25 us. The schematic without its wire loads stopped as well, while the
-schematic with them completed (0.053 LSB). Run one level to a session, level -18 completed
-once the two floating nets of the extraction (the bodies of RD1 and RD2) were taken out,
-but level -6 then stopped at 8.75 us, so the stop moves with small changes of the netlist,
-as it did in the conversion bench, and no fault of the OTA was found. The pins of the lower
-edge were then ended above the resistors, so that no wire crosses their bodies and couples
-into the DDA tails, and with that layout the bench completes at all three corners (0.057,
-0.027 and 0.117 LSB). Another change of the netlist may bring the stop back.
+level -18 at 12.25 us, and a 1024-clock conversion at slow and -0.6 V on the first build
+stopped at 124.751 us on a rising clock edge. The stop moved with any small change of the
+netlist, which had first been read as a fault of the OTA or of the supply.
+
+The node that fails is the clock pin. Both benches fed the kit clock buffer from a pulse
+source through 200 ohm with only the buffer's input (a few fF) on the pin, so the pin
+followed the source's ramp almost exactly and the local truncation error stayed small
+through the edge. The time step then grew to about 0.5 ns and carried into the buffer's
+own switching, where Newton failed from the long step's prediction, and the step collapsed
+below its minimum. A real clock net carries wiring and the inputs it drives, and the pin
+now carries 1 pF. With it the lin bench completes at every corner with the extracted OTA,
+and the time step no longer depends on how quickly the rest of the netlist settles. The
+tolerances are those of every other bench (gear, reltol 1e-4).
+
+The 100 nF across vdd and vref, which the conversion bench gained earlier, is kept, since
+a board places it there, but it moved the stop later without curing it.
+
+While a step failed, the rhigh model warned that V(i1,c) exceeds vmax on the DAC
+resistors. vmax is the r3_cmc model's limit on the voltage between the resistor body and
+its terminals, 9.9e9 V by default, and the model limits nothing with it. The warnings
+were printed only in the diverged Newton iterates of a failing step, where node voltages
+of thousands of volts are tried, and not in any accepted time point; they are a symptom
+of the failed step and do not touch any figure.
+
+Extracted OTA five times its schematic in the loop benches
+----------------------------------------------------------
+
+Magic extracts each finger of a multi-finger transistor as a device of its own, so the
+extracted OTA holds 304 transistors against 54 in its schematic, 62 of them dummies with
+all four terminals on one net, and every loop bench would carry that netlist through
+each time point. layout/merge_fingers.py now joins the fingers of each
+transistor that share model, width, length and all four nets into one device with the
+summed width and junction areas, and leaves out the shorted dummies; every wiring
+capacitance is kept. The loop benches simulate this merged netlist, and
+signoff/alkor_ota.toml judges the gain on the kit's own extraction. At tt the two agree
+on the gain (61.23 dB both), and the merged netlist gives 73.3 deg of differential phase
+margin against 72.7 deg and a CMFB crossover of 3.02 MHz against 2.97 MHz (stb and
+ota_ac at tt on each). One conversion with the merged OTA takes about 4.5 CPU minutes at
+tt.

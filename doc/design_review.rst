@@ -230,3 +230,15 @@ next steps was checked against them by hand calculation. The cases below held.
        shorted input with cal high, with the gain from offset to output measured in the
        same run by a 1 mV test offset.
      - calleak at every corner (cal_leakage), and its tests with known leaks
+   * - 22
+     - Long transients stop. A 1024-clock conversion at slow and -0.6 V stopped with a time
+       step too small at 124.751 us, on a rising clock edge, and the bypass capacitors of
+       the first build had only moved the stop past the end of the 128-clock conversion.
+       The model bench and the checks outside CI need long runs.
+     - high
+     - The failing node was the clock pin, which the benches left unloaded: it followed the
+       source's ramp so exactly that the time step grew into the clock buffer's switching,
+       where Newton failed. The pin now carries the 1 pF of a clock net; the tolerances are
+       unchanged.
+     - the crossing runs (make crossings) keep one 1024-clock conversion at slow and
+       -0.6 V, with its CPU time in the crossings table
