@@ -292,7 +292,8 @@ through the edge. The time step then grew to about 0.5 ns and carried into the b
 own switching, where Newton failed from the long step's prediction, and the step collapsed
 below its minimum. A real clock net carries wiring and the inputs it drives, and the pin
 now carries 1 pF. With it the lin bench completes at every corner with the extracted OTA,
-and the time step no longer depends on how quickly the rest of the netlist settles. The
+the 1024-clock conversion at slow and -0.6 V completes in the crossing runs, and the time
+step no longer depends on how quickly the rest of the netlist settles. The
 tolerances are those of every other bench (gear, reltol 1e-4).
 
 The 100 nF across vdd and vref, which the conversion bench gained earlier, is kept, since

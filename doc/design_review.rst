@@ -65,7 +65,8 @@ First review
      - medium
      - Cint is 12 pF a side in two cap_cmim devices. RC spans 2.7 us to 7.7 us. The bias
        resistor is chosen with its coefficient in view.
-     - conv at every corner; the crossing runs outside CI are pending
+     - conv at every corner; ota_ac, stb, startup, comp, lin and trim at six crossing
+       corners outside CI (Crossing corners)
    * - 7
      - The trim step assumed a gm/I that the input pair cannot reach (the PMOS slope is 75
        to 87 mV per decade), so 0.1 uA units would give a 0.85 to 1.36 mV step.
@@ -241,4 +242,4 @@ next steps was checked against them by hand calculation. The cases below held.
        where Newton failed. The pin now carries the 1 pF of a clock net; the tolerances are
        unchanged.
      - the crossing runs (make crossings) keep one 1024-clock conversion at slow and
-       -0.6 V, with its CPU time in the crossings table
+       -0.6 V, which completes; its count and CPU time are in Crossing corners

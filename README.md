@@ -16,10 +16,16 @@ trim code at start-up with a binary search on the count while the input is short
  dacp/dacn ─ Rdac ─ sw (always on)                        DAC drivers (vref / 0) ◄─┘      └─ trim[4:0], cal
 ```
 
-All devices are sg13_lv transistors and the kit's rhigh, rppd and cap_cmim. The leaf
-blocks are xschem schematics in `xschem/`, the modulator and the top level are SPICE in
-`spice/`, and the controller is SystemVerilog in `rtl/`. The design review and the design
-notes are in `doc/`. The datasheet is not built yet.
+All devices are sg13_lv transistors and the kit's rhigh, rppd and cap_cmim. Each input and
+DAC resistor is 800 kohm, four rhigh segments of 200 kohm in series, and each integrating
+capacitor is 6 pF, so RC is 4.8 us at tt. The leaf blocks are xschem schematics in
+`xschem/`, the modulator and the top level are SPICE in `spice/`, and the controller is
+SystemVerilog in `rtl/`. The OTA core (alkor_ota: OTA, CMFB and trim) is drawn in
+`layout/alkor_ota.tcl`, and every loop bench simulates its extracted netlist. The design
+review, the design notes and the crossing corners are in `doc/`. The datasheet is not built
+yet.
+
+![OTA core layout](doc/alkor_ota_layout.png)
 
 ## Ports
 
@@ -48,37 +54,57 @@ higher code raises the count.
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no layout is drawn
-yet), simulated by `signoff` on the run named beside it. The rows are the specification's.
+The figures below come from one whole run of `signoff run signoff/alkor.toml` (logs in
+`build/signoff/alkor`). In every bench that contains alkor_ota, it is simulated from its
+extracted layout (layout/merge_fingers.py joins the fingers of each transistor, and every
+wiring capacitance is kept). Every other block (input and DAC resistors, integrating
+capacitors, comparator, flip-flop and DAC drivers, bias, clock buffers) is simulated from
+its schematic. `signoff` labels every row "met on the schematic", because only alkor_ota
+has a layout. Margins are to the nearer limit at the worst corner. The rows are the
+specification's.
 
-| Row | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| 128-cycle count error at -0.6, 0, +0.6 V | within +-2 counts | +0.67, 0, -0.67 | +1.67, 0, +1.33 | +0.67, 0, -0.67 | conv |
-| Supply current, vdd and vref, converting | at most 200 uA | 54.5 uA | | | conv |
-| OTA DC gain | at least 55 dB | 60.3 dB | 62.5 dB | 57.6 dB | ota_ac |
-| Differential loop phase margin | at least 55 deg | 80.3 deg | 80.9 deg | 79.9 deg | stb |
-| CMFB loop phase margin | at least 55 deg | 106.1 deg | 104.5 deg | 108.8 deg | stb |
-| Bias settled after the supply reaches 1.08 V | at most 10 us | -40.9 us | -43.4 us | -38.2 us | startup |
-| Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.42 mV | 0.68 mV | trim |
-| Offset before trim, 30 samples, worst | reported | 1.64 mV | 1.66 mV | 1.62 mV | trim |
-| INL, DNL, model agreement | | not built | | | model |
+| Row | Limit | tt | slow | fast | Margin | Run |
+|---|---|---|---|---|---|---|
+| 128-cycle count error at -0.6, 0, +0.6 V | within +-2 counts | -0.33, 0, +0.33 | -0.33, 0, +0.33 | -0.33, 0, +0.33 | 1.67 counts | conv |
+| Supply current, vdd and vref, converting | at most 200 uA | 61.9 uA | | | 138 uA | conv |
+| OTA DC gain | at least 55 dB | 61.2 dB | 62.9 dB | 59.9 dB | 4.9 dB | ota_ac |
+| Differential loop phase margin | at least 55 deg | 73.3 deg | 75.4 deg | 70.6 deg | 15.6 deg | stb |
+| CMFB loop phase margin | at least 55 deg | 86.0 deg | 88.5 deg | 81.8 deg | 26.8 deg | stb |
+| Bias settled after the supply reaches 1.08 V | at most 10 us | -41.0 us | -43.4 us | -38.2 us | 48 us | startup |
+| Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.54 mV | 0.69 mV | 1.31 mV | trim |
+| Offset before trim, 30 samples, worst | reported | 1.08 mV | 1.09 mV | 1.20 mV | | trim |
+| INL, DNL, model agreement | | not built | | | | model |
 
-Rows of the project's own, from the same runs:
+Rows of the project's own, from the same run:
 
-| Row | Limit | tt | slow | fast | Run |
-|---|---|---|---|---|---|
-| Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 1.30 mV | 1.18 mV | 0.76 mV | trim |
-| Trim step at the OTA input, 30 samples | | 0.69 to 0.75 mV | 0.50 to 0.56 mV | 0.93 to 0.99 mV | trim |
-| Comparator decision at 1 mV overdrive | at most 50 ns | 0.80 ns | 2.20 ns | 0.51 ns | comp |
-| Trim direction (code 31 raises the count) | pass | pass | pass | pass | trimdir |
-| Calibration leakage as offset, full-scale input | at most 100 uV | 0.00001 uV | 0.000002 uV | 0.002 uV | calleak |
-| Input common mode of the gain bench | 0.44 to 0.46 V | 0.453 V | 0.453 V | 0.453 V | ota_ac |
+| Row | Limit | tt | slow | fast | Margin | Run |
+|---|---|---|---|---|---|---|
+| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.055 LSB | 0.037 LSB | 0.109 LSB | 0.39 LSB | lin |
+| Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.12, +0.05, -0.01 | +0.09, +0.04, -0.01 | +0.16, +0.07, -0.03 | 0.84 counts | conv |
+| Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 0.96 mV | 0.89 mV | 1.06 mV | 0.94 mV | trim |
+| Trim step at the OTA input, 30 samples | | 0.69 to 0.75 mV | 0.51 to 0.57 mV | 0.92 to 0.98 mV | | trim |
+| Comparator decision at 1 mV overdrive | at most 50 ns | 0.79 ns | 2.20 ns | 0.51 ns | 47.8 ns | comp |
+| Comparator sign and DAC levels | pass | pass | pass | pass | | comp |
+| Trim direction (code 31 raises the count) | pass | pass | pass | pass | | trimdir |
+| Calibration leakage as offset, full-scale input | at most 100 uV | 0.004 uV | 0.005 uV | 0.008 uV | 99.99 uV | calleak |
+| Input common mode of the gain bench | 0.44 to 0.46 V | 0.457 V | 0.457 V | 0.456 V | 2.6 mV | ota_ac |
+| LU.b and wide-metal spacing violations on the drawn OTA | 0 | 0 | | | | rules |
 
-The runs are the benches of `signoff run signoff/alkor.toml`, each named in the last
-column. The slow and fast conversions and the 30-sample trim figures come from one whole
-run of that command. The figures of ota_ac, stb, calleak and trimdir come from
-`signoff sim signoff/alkor.toml BENCH --corner CORNER` after their last change. Model,
-controller bench and flow rows are not built yet and stand in `signoff/pending`.
+The lin bench also prints the peak separation of the virtual grounds (14, 11 and 19 mV at
+tt, slow and fast) and their peak common-mode excursion (11, 7 and 9 mV). The slow corner
+is ss, 1.08 V, -40 C with wcs passives and the fast corner ff, 1.32 V, 105 C with bcs
+passives. The crossing corners between them (cold and hot at each supply, passives against
+transistors) and a 1024-clock conversion at slow and -0.6 V are in Crossing corners, in
+`doc/`. The lowest OTA gain found there is 57.1 dB (ss
+devices, bcs passives, 1.08 V, 105 C), 2.1 dB above the limit, and that corner is a row of
+`signoff/alkor_ota.toml`.
+
+`signoff run signoff/alkor_ota.toml` judges the drawn OTA core alone: zero DRC errors in
+the kit's deck, an LVS match, the extraction, and the gain row on the kit's own extraction
+(61.2, 62.9 and 59.9 dB at tt, slow and fast, 57.1 dB at the hot low-supply corner). The
+core measures 13,758 um2. It ends SIGNOFF PASS.
+
+Model, controller bench and flow rows are not built yet and stand in `signoff/pending`.
 
 ## Use
 
@@ -93,8 +119,11 @@ make check    # the project's tests, then signoff run on every configuration in 
 compiles the controller for the conversion bench. `make corners` runs every bench at the
 three corners, and `make mc` runs the trim bench over 30 mismatch samples and the
 conversion over 3. `make layout` draws the OTA core with Magic into
-`build/layout/alkor_ota.gds`, `make pex` extracts it into `build/extracted/alkor_ota.spice`,
-and `make layout-png` redraws `doc/alkor_ota_layout.png`. `make model`, `make cal` and
+`build/layout/alkor_ota.gds`, `make pex` extracts it with `signoff extract` into
+`build/extracted/alkor_ota.spice` and writes the merged netlist that the loop benches
+simulate (`build/extracted/alkor_ota_merged.spice`), and `make layout-png` redraws
+`doc/alkor_ota_layout.png`. `make crossings` runs the crossing corners of
+`crossings/alkor_crossings.toml`, once and outside CI. `make model`, `make cal` and
 `make datasheet` are not built yet and stop with an error.
 
 ## Tools
@@ -107,8 +136,8 @@ and `make layout-png` redraws `doc/alkor_ota_layout.png`. `make model`, `make ca
 | xschem | netlists of the leaf blocks |
 | Magic 8.3 | the OTA core layout from the kit's device generators |
 | KLayout | the layout picture in `doc/` |
-| Yosys with read_slang | synthesis check of the controller |
 | Python 3 with pytest and the klayout module | the trim bench, the schematic generators, the layout rule checks and the tests |
+| matplotlib | the waveform figure of the design notes, drawn by hand from a run outside CI |
 | IHP SG13G2 PDK under `PDK_ROOT` | device models and standard cells |
 
 `.ci/run` installs pytest and klayout into `build/venv` and checks that the other tools are present.
@@ -122,9 +151,9 @@ their reason and parts of the specification that are not built yet.
 
 ## CPU time
 
-One conversion bench run (alkor_top with the controller in d_cosim, 82.5 us of transient
-from a settled operating point) takes 6 to 10 minutes of CPU on one thread at tt. In
-`make typ` the zero input, whose comparator toggles at every clock, took about 9.5
-minutes, and three runs at tt under `signoff sim -j 3` took 20 minutes of CPU together. A
-whole `signoff run signoff/alkor.toml` took 14.4 minutes of wall time and 79 minutes of CPU
-on 8 cores, and `.ci/run` on a fresh clone took 1,004 s.
+One conversion bench run (alkor_top with the controller in d_cosim and the extracted OTA,
+82.5 us of transient from a settled operating point) took 202 s of CPU on one thread at
+tt and 0 V (the deck of that conversion from the whole run of the results, rerun alone under
+`/usr/bin/time`). A whole
+`signoff run signoff/alkor.toml` took 7.0 minutes of wall time and 38 minutes of CPU on
+8 cores. `.ci/run` on a fresh clone took CI_WALL of wall time and CI_CPU of CPU.
