@@ -152,8 +152,9 @@ their reason and parts of the specification that are not built yet.
 ## CPU time
 
 One conversion bench run (alkor_top with the controller in d_cosim and the extracted OTA,
-82.5 us of transient from a settled operating point) took 202 s of CPU on one thread at
-tt and 0 V (the deck of that conversion from the whole run of the results, rerun alone under
-`/usr/bin/time`). A whole
-`signoff run signoff/alkor.toml` took 7.0 minutes of wall time and 38 minutes of CPU on
-8 cores. `.ci/run` on a fresh clone took CI_WALL of wall time and CI_CPU of CPU.
+82.5 us of transient from a settled operating point) took 202 s of CPU on one thread at tt
+and 0 V. That is the deck of the conversion in the whole run of the results, rerun alone
+under `/usr/bin/time`. The whole `signoff run signoff/alkor.toml` took 7.0 minutes of wall
+time and 38 minutes of CPU on 8 cores. `.ci/run` on a fresh clone took 444 s of wall time
+and 39.4 minutes of CPU (user and system) on 8 cores, so a machine with 2 cores should
+need about 20 minutes, an estimate that was not run.
