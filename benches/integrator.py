@@ -21,17 +21,18 @@ def read_table(path, names):
     except OSError as error:
         raise MeasureError("%s: %s" % (path, error.strerror))
 
-    columns = {}
+    positions = {}
     for name in ["time"] + list(names):
         if name not in header:
             raise MeasureError("%s: no column %s" % (path, name))
-        columns[name] = []
+        positions[name] = header.index(name)
+    columns = {name: [] for name in positions}
     try:
         for row in rows:
             if len(row) != len(header):
                 raise ValueError
-            for name in columns:
-                columns[name].append(float(row[header.index(name)]))
+            for name, position in positions.items():
+                columns[name].append(float(row[position]))
     except ValueError:
         raise MeasureError("%s: unreadable row" % path)
 

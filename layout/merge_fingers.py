@@ -15,6 +15,7 @@ import sys
 
 MOS = re.compile(r"^(X\S+) (\S+) (\S+) (\S+) (\S+) (sg13_(?:lv|hv)_[np]mos) (.*)$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+MIRRORED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
 
 
@@ -44,7 +45,7 @@ def parameters(text):
 
 def merge(lines):
     """Return the merged lines and the number of devices before and after."""
-    out, groups, order = [], {}, []
+    out, groups = [], {}
     before = dropped = 0
     for line in lines:
         if line.startswith("+"):
@@ -66,12 +67,11 @@ def merge(lines):
         if key not in groups:
             groups[key] = {"name": name, "drain": drain, "source": source, "values": values,
                            "sums": dict.fromkeys(SUMMED, 0.0), "count": 0}
-            order.append(key)
             out.append(key)
         group = groups[key]
         swapped = drain != group["drain"]
         for field in SUMMED:
-            mirrored = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(field, field) if swapped else field
+            mirrored = MIRRORED.get(field, field) if swapped else field
             group["sums"][field] += number(values.get(mirrored, "0"))
         group["count"] += 1
 
@@ -88,7 +88,7 @@ def merge(lines):
         text = " ".join("%s=%s" % pair for pair in values.items())
         merged.append("%s %s %s %s %s %s %s" % (group["name"], group["drain"], item[1],
                                                  group["source"], item[2], item[0], text))
-    return merged, before, len(order), dropped
+    return merged, before, len(groups), dropped
 
 
 def main():
