@@ -3,6 +3,7 @@ CELLS := alkor_ota alkor_rnet alkor_comp alkor_dac alkor_bias
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(CELLS))
 COSIM := build/sim/alkor_ctrl_cosim.vvp
 COSIM_LONG := build/sim/alkor_ctrl_cosim_1024.vvp
+SWEEP := build/sim/model_sweep.vvp
 CONFIG := signoff/alkor.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT := build/layout/alkor_ota.gds
@@ -11,7 +12,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES := conv lin ota_ac stb startup trim comp trimdir calleak
 
-.PHONY: all netlist rtl typ corners crossings mc check test signoff layout pex layout-png model cal datasheet clean
+.PHONY: all netlist rtl typ corners crossings mc check test signoff layout pex layout-png model model-check cal cal-check datasheet clean
 
 all: netlist rtl layout pex
 
@@ -22,7 +23,7 @@ build/netlist/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1' -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
 
-rtl: $(COSIM) $(COSIM_LONG)
+rtl: $(COSIM) $(COSIM_LONG) $(SWEEP)
 
 layout: $(LAYOUT)
 
@@ -57,6 +58,10 @@ $(COSIM_LONG): rtl/alkor_ctrl.sv benches/alkor_ctrl_cosim.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -P alkor_ctrl_cosim.CONV_CLOCKS=1024 -o $@ $^
 
+$(SWEEP): model/alkor_model.sv rtl/alkor_ctrl.sv benches/model_sweep.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $^
+
 typ: all
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt | tee build/typ.log
 	@grep -E 'count|row' build/typ.log
@@ -87,9 +92,36 @@ signoff: all
 
 check: test signoff
 
-model cal datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)"
-	@exit 1
+# the model bench at each corner; its parameter files serve make cal
+model: all
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast
+
+# once, outside ci: the model against corrected 1024-clock conversions at the slow corner
+model-check: all
+	$(SIGNOFF) sim $(CONFIG) model_1024 --corner slow
+
+# the full search around the model at each corner, from the model bench's parameter files
+MODEL_PARAMS := build/signoff/alkor.sim.model/spec/model/%s/model_params.txt
+cal: all
+	@(for corner in tt slow fast; do test -f $$(printf $(MODEL_PARAMS) $$corner) || exit 1; done) \
+	  || $(MAKE) model
+	$(PYTHON) benches/cal.py
+
+# once, outside ci: the search's last decisions on transistors at tt, on the trim bench's
+# mismatch sample with the largest untrimmed offset
+CAL_SAMPLE ?= 24
+cal-check: all
+	ALKOR_CAL_SAMPLE=$(CAL_SAMPLE) $(SIGNOFF) sim $(CONFIG) cal_check --corner tt --samples 30
+
+# the datasheet from the last whole run, which it makes first when there is none
+VENV := build/venv/bin/python
+$(VENV):
+	python3 -m venv build/venv
+	$(VENV) -m pip install -q pytest klayout matplotlib
+
+datasheet: all $(VENV)
+	@test -f build/signoff/alkor/report.json || $(SIGNOFF) run $(CONFIG)
+	$(VENV) doc/datasheet/make_datasheet.py build/signoff/alkor
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@
 import os
 import re
 
-from integrator import CLOCK, STATE, MeasureError, count_charge, edge_states, environment, main, read_table
+from integrator import CLOCK, STATE, MeasureError, at, count_charge, edge_states, environment, main, read_table
 
 FIRST_RISE = 250e-9
 
@@ -57,7 +57,14 @@ def measure(folder=None):
                            % (ones, deck["count"]))
     charge = count_charge(edges, bits)
     corrected = ones + (edges[-1] - edges[0]) / charge
+
+    # the comparator decides the first counted bit at the rising edge half a clock earlier
+    times = columns["time"]
+    state = [(outn - vgp) - (outp - vgn) for outp, outn, vgp, vgn
+             in zip(columns["outp"], columns["outn"], columns["vgp"], columns["vgn"])]
+    decided = at(times, state, (first - 0.5) * CLOCK)
     return [
+        ("state_decided_mv", 1e3 * decided),
         ("state_first_mv", 1e3 * edges[0]),
         ("state_last_mv", 1e3 * edges[-1]),
         ("count_charge_mv", 1e3 * charge),

@@ -36,14 +36,12 @@ def level(path, period, vdd):
         "vg_differential": max(abs(value) for value in differential),
         "vg_common": max(abs(value - middle) for value in common),
         "swing": max(abs(value) for value in edges),
+        "state_mean": sum(edges[:-1]) / (len(edges) - 1),
     }
 
 
-def measure(folder=None):
-    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
-    vdd = environment("SIGNOFF_VDD")
-    vref = environment("SIGNOFF_VREF")
-
+def transfer(folder, vdd, vref):
+    """Count charge and the levels, each with its ones density, input and count error."""
     levels = []
     for path in glob.glob(os.path.join(folder, "lin_*.dat")):
         match = re.fullmatch(r"lin_(\d+)_(\d+)\.dat", os.path.basename(path))
@@ -65,10 +63,20 @@ def measure(folder=None):
         raise MeasureError("lin needs exactly one level of period 2 for the count charge")
     charge = count_charge(middle[0]["edges"], middle[0]["bits"])
 
-    figures = [("count_charge_mv", 1e3 * charge)]
     for item in levels:
         item["vind"] = vref * (2 * item["density"] - 1)
         item["error"] = item["drift"] / charge * CONVERSION / item["period"]
+    return charge, levels
+
+
+def measure(folder=None):
+    folder = folder or os.environ.get("SIGNOFF_DIR", ".")
+    vdd = environment("SIGNOFF_VDD")
+    vref = environment("SIGNOFF_VREF")
+    charge, levels = transfer(folder, vdd, vref)
+
+    figures = [("count_charge_mv", 1e3 * charge)]
+    for item in levels:
         figures.append(("err_%s_lsb" % tag(item["vind"]), item["error"]))
 
     # straight line through the end levels

@@ -119,6 +119,11 @@ echo "settle_us = $&settle_us"
 
 let vcm_ratio = v(vcm)[points - 1] / v(vdd)[points - 1]
 echo "vcm_ratio = $&vcm_ratio"
+
+* supply and bias currents, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata startup.dat v(vdd) out_p out_n
 .endc
 
 .end

@@ -100,5 +100,10 @@ echo "ugf_cm_mhz = $&ugf_cm_mhz"
 
 echo "voutp = $&op1.voutp"
 echo "voutn = $&op1.voutn"
+
+* both loop gains over frequency, for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata stb_loops.dat ac2.tdm_db ac2.tdm_ph tcm_db tcm_ph
 .endc
 .end

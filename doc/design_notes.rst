@@ -321,3 +321,80 @@ on the gain (61.23 dB both), and the merged netlist gives 73.3 deg of differenti
 margin against 72.7 deg and a CMFB crossover of 3.02 MHz against 2.97 MHz (stb and
 ota_ac at tt on each). One conversion with the merged OTA takes about 4.5 CPU minutes at
 tt.
+
+Controller reset loaded an input
+--------------------------------
+
+The first alkor_ctrl reset its state and cal from cal_en, so the values after reset
+depended on an input and the flow would have had to build an asynchronous load. Every
+register now resets to a constant, and the state START samples cal_en on the first clock
+after reset. Conversions start one clock later than before (valid at 81.25 us in the
+128-clock bench, inside its 82.5 us transient).
+
+Clock tree over the fanout limit
+--------------------------------
+
+With the tree's buffers 100 um apart, the root buffer of the small controller core drove
+all 16 leaf buffers, twice the fanout of 8 that the kit's Liberty allows. The flow's own
+electrical report showed it and the slack did not. CTS_BUF_DISTANCE is now 50 um, and the
+root drives 2 buffers and each leaf buffer 5.
+
+Fill cells placed after routing
+-------------------------------
+
+The stock flow places its fill cells after detailed routing, so the router never sees
+them. flow/fill.tcl places them just before detailed routing, without decap cells.
+
+Routing violations do not stop the flow
+---------------------------------------
+
+A route stopped after two passes ended with 111 violations and the flow still exited
+with status 0. The flow bench therefore reads the count from the router's metrics and
+checks it against the entries of the violation report, and never relies on the exit
+status. The stock flow also writes files into its current folder, so the bench runs it
+from its own work folder.
+
+Model bench voided by a stepping warning
+----------------------------------------
+
+The first model bench treated every log line that held "failed" as a failed simulation.
+On a circuit with a weaker OTA the lin deck printed "Dynamic gmin stepping failed",
+found its operating point by source stepping, and completed, but the bench stopped.
+Warnings are now left out of the search, while errors, aborted analyses and time steps
+too small still stop it.
+
+DNL floor of the model sweep
+----------------------------
+
+The mean code of a level is exact only to within one count over the clocks that it
+covers, because the integrator state at the ends of the window is not counted. A model
+with the typical leak and step but no offset and no transfer error reads 0.18 LSB of DNL
+over 4096 levels of 8 conversions, and 0.20 LSB of INL over 129 levels. The
+uncounted state is divided by the clocks of a level, so the floor falls as conversions
+are added; both sweeps keep 8, and their figures include the floor.
+
+Loop offset beyond the OTA's on a mismatch sample
+-------------------------------------------------
+
+On mismatch sample 24 at tt, corrected counts with cal high read about 1.2 mV more
+negative offset at the OTA input than the DC trim bench finds for the OTA alone (-0.87 mV
+against +0.36 mV at code 01111), and a conversion of a shorted input reads the same
+(-0.995 mV). The count-based search would therefore pick code 10000 on transistors where
+the DC search picks 01111. Without mismatch the model, which takes the DC offset, agrees
+with the transistors' conversion within 0.013 counts of 128, so the extra offset comes
+from mismatch in a part of the loop that the DC bench leaves out or holds still
+(comparator, DAC drivers, the resistor network, or the OTA and CMFB under the clock's
+common-mode steps). It is not found yet. The measurements are in Checks outside CI, and
+the miss stands in signoff/pending.
+
+Model count one short at the fast corner
+----------------------------------------
+
+The first model bench started the model from the transistors' state at the falling edge
+that opens the counted window, and at the fast corner the model counted 106 against the
+transistors' 107 at +0.6 V, on the limit of the agreement row, while the corrected counts
+agreed within 0.007. The comparator decides each bit at the rising edge, half a clock
+before the flip-flop applies it, so the model's first decision was taken on a state half
+a step away from the one the comparator saw. The model now starts from the state at that
+rising edge (conv_post.py prints it as state_decided_mv), and on the same three
+conversions the counts agree exactly at tt, slow and fast.

@@ -243,3 +243,29 @@ next steps was checked against them by hand calculation. The cases below held.
        unchanged.
      - the crossing runs (make crossings) keep one 1024-clock conversion at slow and
        -0.6 V, which completes; its count and CPU time are in Crossing corners
+
+Review of the controller
+------------------------
+
+The controller's reset was read against the stock flow and the reset test before either
+was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - The asynchronous reset of alkor_ctrl loaded state and cal from the input cal_en.
+       A reset value that follows an input is an asynchronous load, which the flow maps
+       poorly, and the outputs after reset then depend on the level of cal_en.
+     - medium
+     - Every register resets to a constant, and the state START takes cal_en on the
+       first clock after reset. The port list is unchanged, and the conversion starts one
+       clock later.
+     - controller bench and reset test (controller_bench, controller_reset); the flow
+       (flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast, flow_violations)

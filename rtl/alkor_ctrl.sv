@@ -21,12 +21,13 @@ module alkor_ctrl #(
     localparam int COUNT_WIDTH = $clog2(CAL_CLOCKS + 1);
     localparam logic [4:0] TRIM_MID = 5'b10000;
 
-    localparam logic [1:0] CAL_SETTLE = 2'd0;
-    localparam logic [1:0] CAL_COUNT = 2'd1;
-    localparam logic [1:0] CONV_SETTLE = 2'd2;
-    localparam logic [1:0] CONV_COUNT = 2'd3;
+    localparam logic [2:0] START = 3'd0;
+    localparam logic [2:0] CAL_SETTLE = 3'd1;
+    localparam logic [2:0] CAL_COUNT = 3'd2;
+    localparam logic [2:0] CONV_SETTLE = 3'd3;
+    localparam logic [2:0] CONV_COUNT = 3'd4;
 
-    logic [1:0] state;
+    logic [2:0] state;
     logic [COUNT_WIDTH-1:0] clocks;
     logic [COUNT_WIDTH-1:0] ones;
     logic [COUNT_WIDTH-1:0] settle_clocks;
@@ -52,7 +53,7 @@ module alkor_ctrl #(
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= cal_en ? CAL_SETTLE : CONV_SETTLE;
+            state <= START;
             settle_clocks <= COUNT_WIDTH'(DISCARD_CLOCKS);
             clocks <= '0;
             ones <= '0;
@@ -60,7 +61,7 @@ module alkor_ctrl #(
             tried <= TRIM_MID;
             tried_ones <= '0;
             trim <= TRIM_MID;
-            cal <= cal_en;
+            cal <= 1'b0;
             data <= '0;
             valid <= 1'b0;
             busy <= 1'b1;
@@ -68,6 +69,12 @@ module alkor_ctrl #(
         end else begin
             valid <= 1'b0;
             case (state)
+                // cal_en is sampled here rather than in reset, which keeps the reset values constant
+                START: begin
+                    state <= cal_en ? CAL_SETTLE : CONV_SETTLE;
+                    cal <= cal_en;
+                end
+
                 CAL_SETTLE, CONV_SETTLE: begin
                     if (clocks + 1'b1 >= settle_clocks) begin
                         clocks <= '0;

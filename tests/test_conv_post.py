@@ -76,6 +76,21 @@ class CorrectedCount(unittest.TestCase):
         self.assertAlmostEqual(abs(figures["state_first_mv"]), 45.0, delta=0.5)
         self.assertAlmostEqual(abs(figures["state_last_mv"]), 45.0, delta=0.5)
 
+    def test_state_when_the_first_bit_is_decided(self):
+        # halfway through the clock before the window, between the states at its two ends
+        with tempfile.TemporaryDirectory() as folder:
+            write_conversion(folder, 5 / 6, start=0.1)
+            code, log, figures = run(folder)
+        self.assertEqual(code, 0, log)
+        state, states = 0.1, [0.1]
+        for bit in loop_bits(5 / 6, CLOCKS, 0.1):
+            state += 5 / 6 - bit
+            states.append(state)
+        first = LAST - 127
+        expected = 1e3 * CHARGE * (states[first - 1] + states[first]) / 2
+        self.assertAlmostEqual(figures["state_decided_mv"], expected, delta=0.5)
+        self.assertGreater(abs(figures["state_decided_mv"] - figures["state_first_mv"]), 10.0)
+
     def test_error_against_the_ideal(self):
         _, figures = self.measure(5 / 6, ideal=106.0)
         self.assertAlmostEqual(figures["count_error_corrected"], 128 * 5 / 6 - 106.0, delta=0.01)

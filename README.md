@@ -21,9 +21,11 @@ DAC resistor is 800 kohm, four rhigh segments of 200 kohm in series, and each in
 capacitor is 6 pF, so RC is 4.8 us at tt. The leaf blocks are xschem schematics in
 `xschem/`, the modulator and the top level are SPICE in `spice/`, and the controller is
 SystemVerilog in `rtl/`. The OTA core (alkor_ota: OTA, CMFB and trim) is drawn in
-`layout/alkor_ota.tcl`, and every loop bench simulates its extracted netlist. The design
-review, the design notes and the crossing corners are in `doc/`. The datasheet is not built
-yet.
+`layout/alkor_ota.tcl`, and every loop bench simulates its extracted netlist. The
+real-number model of the modulator is `model/alkor_model.sv`, and the controller goes
+through the kit's stock OpenROAD flow by `flow/run.sh`. The datasheet (`doc/datasheet.rst`),
+the design review, the design notes, the crossing corners and the checks run outside CI
+are in `doc/`.
 
 ![OTA core layout](doc/alkor_ota_layout.png)
 
@@ -46,7 +48,14 @@ alkor_top is the level that a chip instantiates. Its controller port `bit` is na
 | vref | supply | 0.9 V DAC reference |
 | vdd, vss | supply | 1.08 V to 1.32 V |
 
-The controller discards 32 clocks after reset and after every change of cal or of the
+alkor_ctrl also drives busy, high from reset until its first conversion starts counting,
+which alkor_top leaves unconnected.
+
+After reset the controller takes cal_en on the first clock, so every register resets to
+a constant. With cal_en high the search takes 1 + 6 x 8224 clocks (24.7 ms), or one step
+fewer when the fifth step ends at 11111 with a count at or below half. Where the rounding
+step finds both counts equally far from half, it keeps the code measured in the fifth
+step. The controller discards 32 clocks after reset and after every change of cal or of the
 trim code, and 64 clocks after a conversion that ends over range, so that a clipped
 integrator has recovered before the next count. With cal_en low the trim code stays at
 10000. The offset search raises the code when the count lies below half, because a
@@ -123,8 +132,13 @@ conversion over 3. `make layout` draws the OTA core with Magic into
 `build/extracted/alkor_ota.spice` and writes the merged netlist that the loop benches
 simulate (`build/extracted/alkor_ota_merged.spice`), and `make layout-png` redraws
 `doc/alkor_ota_layout.png`. `make crossings` runs the crossing corners of
-`crossings/alkor_crossings.toml`, once and outside CI. `make model`, `make cal` and
-`make datasheet` are not built yet and stop with an error.
+`crossings/alkor_crossings.toml`, once and outside CI. `make model` runs the model bench
+at the three corners, and `make cal` runs the controller's whole offset search around the
+model with each corner's parameters (it runs `make model` first where a corner's parameter
+file is missing). `make model-check` and `make cal-check` are the two long transistor
+checks of Checks outside CI. `make datasheet` writes `doc/datasheet.rst` and its curves
+from the last whole run in `build/signoff/alkor`, and makes that run first when there is
+none.
 
 ## Tools
 
@@ -132,15 +146,16 @@ simulate (`build/extracted/alkor_ota_merged.spice`), and `make layout-png` redra
 |---|---|
 | signoff | the project's sign-off command, installed on the machine (`signoff help`) |
 | ngspice 45 with XSPICE d_cosim and OSDI | every bench |
-| Icarus Verilog 13 (iverilog, vvp, ivlng) | the controller inside the conversion bench |
+| Icarus Verilog 13 (iverilog, vvp, ivlng) | the controller inside the conversion bench, the model, the controller bench and reset test |
+| OpenROAD-flow-scripts at `FLOW_HOME`, with OpenROAD, Yosys and KLayout | the controller through the kit's stock flow, timed by OpenROAD at the slow and fast Liberty corners |
 | xschem | netlists of the leaf blocks |
 | Magic 8.3 | the OTA core layout from the kit's device generators |
 | KLayout | the layout picture in `doc/` |
 | Python 3 with pytest and the klayout module | the trim bench, the schematic generators, the layout rule checks and the tests |
-| matplotlib | the waveform figure of the design notes, drawn by hand from a run outside CI |
+| matplotlib | the datasheet's curves, and the waveform figure of the design notes, drawn from a run outside CI |
 | IHP SG13G2 PDK under `PDK_ROOT` | device models and standard cells |
 
-`.ci/run` installs pytest and klayout into `build/venv` and checks that the other tools are present.
+`.ci/run` installs pytest, klayout and matplotlib into `build/venv` and checks that the other tools are present.
 
 ## Sign-off
 
