@@ -1,8 +1,9 @@
 Checks outside CI
 =================
 
-These runs are too long for CI and were made once, on the commit that they name, with
-the extracted OTA core in every loop. Their results are recorded here as they came out.
+These runs are too long for CI. Each was made once with the extracted OTA core in every
+loop, on the working tree that became commit 6d0de3a, and its results are recorded here
+as they came out. Where a script changed after its run, its section says so.
 
 Model against 1024-clock conversions
 ------------------------------------
@@ -137,3 +138,6 @@ The first run, with the DC searches of all 30 samples and the three cal-high con
 of sample 24, took 6.9 minutes of wall time and 19.1 minutes of CPU (user). The second,
 which added the conversion at 01111 and gave the table above, took about 9 minutes of wall
 time, and its CPU time was not recorded.
+After these runs the check's script was changed to start its decks through the model
+bench's helpers. Its DC part was run again on all 30 samples and gave the same codes and
+residuals; the transients were not run again.

@@ -63,8 +63,8 @@ higher code raises the count.
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/alkor.toml` (logs in
-`build/signoff/alkor`). In every bench that contains alkor_ota, it is simulated from its
+The figures below come from one whole run of `signoff run signoff/alkor.toml` on commit
+6d0de3a, which ended SIGNOFF PASS (logs in `build/signoff/alkor`). In every bench that contains alkor_ota, it is simulated from its
 extracted layout (layout/merge_fingers.py joins the fingers of each transistor, and every
 wiring capacitance is kept). Every other block (input and DAC resistors, integrating
 capacitors, comparator, flip-flop and DAC drivers, bias, clock buffers) is simulated from
@@ -74,7 +74,7 @@ specification's.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
-| 128-cycle count error at -0.6, 0, +0.6 V | within +-2 counts | -0.33, 0, +0.33 | -0.33, 0, +0.33 | -0.33, 0, +0.33 | 1.67 counts | conv |
+| 128-cycle count error at -0.6, 0, +0.6 V | within +-2 counts | +0.67, 0, +0.33 | -0.33, 0, +0.33 | +0.67, 0, +0.33 | 1.33 counts | conv |
 | Supply current, vdd and vref, converting | at most 200 uA | 61.9 uA | | | 138 uA | conv |
 | OTA DC gain | at least 55 dB | 61.2 dB | 62.9 dB | 59.9 dB | 4.9 dB | ota_ac |
 | Differential loop phase margin | at least 55 deg | 73.3 deg | 75.4 deg | 70.6 deg | 15.6 deg | stb |
@@ -82,14 +82,22 @@ specification's.
 | Bias settled after the supply reaches 1.08 V | at most 10 us | -41.0 us | -43.4 us | -38.2 us | 48 us | startup |
 | Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.54 mV | 0.69 mV | 1.31 mV | trim |
 | Offset before trim, 30 samples, worst | reported | 1.08 mV | 1.09 mV | 1.20 mV | | trim |
-| INL, DNL, model agreement | | not built | | | | model |
+| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.115 LSB | 0.162 LSB | 0.145 LSB | 1.34 LSB | model |
+| DNL at 10 bits, 4096 levels, from the model (stretch) | at most 0.5 LSB | 0.179 LSB | 0.180 LSB | 0.178 LSB | 0.32 LSB | model |
+| Model against transistors, 128-cycle count at +0.6 V | within +-1 count | 0 | 0 | 0 | 1 count | model |
+| Controller bench around the model, failed checks | 0 | 0 | | | | controller |
+| Controller outputs unknown after reset | 0 | 0 | | | | controller |
+| Controller setup slack, slow and fast Liberty, 5% derate | at least 0 | 395.5 ns, 398.0 ns | | | 395.5 ns | flow |
+| Controller hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.350 ns, 0.104 ns | | | 0.104 ns | flow |
+| Controller detailed-routing violations | 0 | 0 | | | | flow |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
 | Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.055 LSB | 0.037 LSB | 0.109 LSB | 0.39 LSB | lin |
-| Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.12, +0.05, -0.01 | +0.09, +0.04, -0.01 | +0.16, +0.07, -0.03 | 0.84 counts | conv |
+| Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.11, +0.05, -0.01 | +0.09, +0.04, -0.01 | +0.16, +0.07, -0.03 | 0.84 counts | conv |
+| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.115 LSB | | | 1.38 LSB | model_inl |
 | Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 0.96 mV | 0.89 mV | 1.06 mV | 0.94 mV | trim |
 | Trim step at the OTA input, 30 samples | | 0.69 to 0.75 mV | 0.51 to 0.57 mV | 0.92 to 0.98 mV | | trim |
 | Comparator decision at 1 mV overdrive | at most 50 ns | 0.79 ns | 2.20 ns | 0.51 ns | 47.8 ns | comp |
@@ -113,7 +121,22 @@ the kit's deck, an LVS match, the extraction, and the gain row on the kit's own 
 (61.2, 62.9 and 59.9 dB at tt, slow and fast, 57.1 dB at the hot low-supply corner). The
 core measures 13,758 um2. It ends SIGNOFF PASS.
 
-Model, controller bench and flow rows are not built yet and stand in `signoff/pending`.
+The model bench builds the real-number model at each corner from block simulations of
+its own (OTA gain, integrator swing, the offsets of the trim codes, the lin levels) and
+compares its 128-clock count at +0.6 V with a transistor conversion run beside them,
+started from the state at which the transistors decided their first counted bit. The
+corrected counts agree within 0.017 counts at every corner. The controller and flow rows
+run at no corner: the controller bench is RTL around the model, and the flow times the
+routed controller at the kit's slow and fast Liberty corners itself. The planted faults
+(bias_no_startup, cint_density and search_decision_at_half in `signoff/alkor.toml`,
+crossed_pair_gate in `signoff/alkor_ota.toml`) are each shown caught.
+
+Checks too long for CI are in Checks outside CI (`doc/outside_ci.rst`). The model agrees
+with corrected 1024-clock transistor conversions at five levels at the slow corner within
+0.10 counts. The check of the search's last decisions on transistors misses: on the tt
+mismatch sample with the largest untrimmed offset, the loop reads about 1.2 mV more
+negative offset than the OTA's DC offset, so a count-based search would choose code 10000
+where the DC trim bench chooses 01111. It stands in `signoff/pending`.
 
 ## Use
 
@@ -168,8 +191,10 @@ their reason and parts of the specification that are not built yet.
 
 One conversion bench run (alkor_top with the controller in d_cosim and the extracted OTA,
 82.5 us of transient from a settled operating point) took 202 s of CPU on one thread at tt
-and 0 V. That is the deck of the conversion in the whole run of the results, rerun alone
-under `/usr/bin/time`. The whole `signoff run signoff/alkor.toml` took 7.0 minutes of wall
-time and 38 minutes of CPU on 8 cores. `.ci/run` on a fresh clone took 444 s of wall time
-and 39.4 minutes of CPU (user and system) on 8 cores, so a machine with 2 cores should
-need about 20 minutes, an estimate that was not run.
+and 0 V, measured on the deck of the build before the controller's start clock was added,
+rerun alone under `/usr/bin/time`. The model bench's conversion is the same deck at
++0.6 V, and its 4096-level DNL sweep takes about 2.5 minutes of CPU a corner in Icarus.
+The whole runs of `signoff run signoff/alkor.toml` and `signoff/alkor_ota.toml` on commit
+6d0de3a took 12.2 minutes of wall time and 70 minutes of CPU on 8 cores. One whole run of
+`signoff/alkor.toml` on an earlier working tree of the same parts, held to 2 cores with
+taskset, took about 37 minutes of wall time.
