@@ -198,3 +198,5 @@ The whole runs of `signoff run signoff/alkor.toml` and `signoff/alkor_ota.toml` 
 6d0de3a took 12.2 minutes of wall time and 70 minutes of CPU on 8 cores. One whole run of
 `signoff/alkor.toml` on an earlier working tree of the same parts, held to 2 cores with
 taskset, took about 37 minutes of wall time.
+`.ci/run` on a fresh clone of commit ee19c8e took 961 s of wall time and 85.5 minutes of
+CPU (user and system) on 8 cores, with both configurations ending SIGNOFF PASS.
