@@ -139,5 +139,6 @@ of sample 24, took 6.9 minutes of wall time and 19.1 minutes of CPU (user). The 
 which added the conversion at 01111 and gave the table above, took about 9 minutes of wall
 time, and its CPU time was not recorded.
 After these runs the check's script was changed to start its decks through the model
-bench's helpers. Its DC part was run again on all 30 samples and gave the same codes and
-residuals; the transients were not run again.
+bench's helpers. Its DC part was run again on all 30 samples, and on each it gave the code
+and the residual that the trim bench gives in the whole run of 6d0de3a (within 0.1 uV),
+and on sample 24 the code and residual above; the transients were not run again.

@@ -64,9 +64,9 @@ higher code raises the count.
 ## Results
 
 The figures below come from one whole run of `signoff run signoff/alkor.toml` on commit
-6d0de3a, which ended SIGNOFF PASS (logs in `build/signoff/alkor`). In every bench that contains alkor_ota, it is simulated from its
-extracted layout (layout/merge_fingers.py joins the fingers of each transistor, and every
-wiring capacitance is kept). Every other block (input and DAC resistors, integrating
+6d0de3a, which ended SIGNOFF PASS (logs in `build/signoff/alkor`). In every bench that
+contains alkor_ota, it is simulated from its extracted layout (layout/merge_fingers.py
+joins the fingers of each transistor, and every wiring capacitance is kept). Every other block (input and DAC resistors, integrating
 capacitors, comparator, flip-flop and DAC drivers, bias, clock buffers) is simulated from
 its schematic. `signoff` labels every row "met on the schematic", because only alkor_ota
 has a layout. Margins are to the nearer limit at the worst corner. The rows are the
