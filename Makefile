@@ -6,13 +6,17 @@ COSIM_LONG := build/sim/alkor_ctrl_cosim_1024.vvp
 SWEEP := build/sim/model_sweep.vvp
 CONFIG := signoff/alkor.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-LAYOUT := build/layout/alkor_ota.gds
-EXTRACTED := build/extracted/alkor_ota_merged.spice
+DRAWN := alkor_ota $(patsubst layout/%.tcl,%,$(filter-out layout/alkor_ota.tcl,$(wildcard layout/alkor_*.tcl)))
+LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
+EXTRACTED := $(patsubst %,build/extracted/%_merged.spice,$(DRAWN))
 PYTHON ?= python3
 SIGNOFF ?= signoff
 BENCHES := conv lin ota_ac stb startup trim comp trimdir calleak
 
 .PHONY: all netlist rtl typ corners crossings mc check test signoff layout pex layout-png model model-check cal cal-check datasheet clean
+
+# extractions and layouts are kept for the checks that read them
+.SECONDARY:
 
 all: netlist rtl layout pex
 
@@ -25,29 +29,32 @@ build/netlist/%.spice: xschem/%.sch
 
 rtl: $(COSIM) $(COSIM_LONG) $(SWEEP)
 
-layout: $(LAYOUT)
+layout: $(LAYOUTS)
 
-# magic leaves nSD and EXTBlock out of the rhigh cells, so they are added after it;
-# a failed script can leave magic at its prompt, hence the empty input
-$(LAYOUT): layout/alkor_ota.tcl layout/resistor_implants.py
+# magic leaves nSD and EXTBlock out of the rhigh cells, so they are added after it in
+# the blocks that have resistors; a failed script can leave magic at its prompt, hence
+# the empty input
+build/layout/%.gds: layout/%.tcl layout/resistor_implants.py
 	@mkdir -p $(@D)
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/alkor_ota.tcl < /dev/null > $(@D)/alkor_ota.log 2>&1
-	@test -s $@ || { tail -20 $(@D)/alkor_ota.log; echo "make layout: magic wrote no $@"; exit 1; }
-	$(PYTHON) layout/resistor_implants.py $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1
+	@test -s $@ || { tail -20 $(@D)/$*.log; echo "make layout: magic wrote no $@"; exit 1; }
+	@if grep -q rhigh $<; then $(PYTHON) layout/resistor_implants.py $@; fi
 
 pex: $(EXTRACTED)
 
 # magic extracts each finger as a device of its own, so the simulated netlist merges them
-$(EXTRACTED): $(LAYOUT) build/netlist/alkor_ota.spice layout/merge_fingers.py
-	$(SIGNOFF) extract signoff/alkor_ota.toml
-	$(PYTHON) layout/merge_fingers.py build/extracted/alkor_ota.spice $@
+build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
+	$(SIGNOFF) extract signoff/$*.toml
+
+build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
+	$(PYTHON) layout/merge_fingers.py $< $@
 
 layout-png: doc/alkor_ota_layout.png
 
-doc/alkor_ota_layout.png: $(LAYOUT) layout/plot_layout.py
+doc/alkor_ota_layout.png: build/layout/alkor_ota.gds layout/plot_layout.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py \
-	  -rd gds=$(LAYOUT) -rd png=$@ -rd width=800
+	  -rd gds=$< -rd png=$@ -rd width=800
 
 # the benches run the controller with 128-clock conversions, the crossing runs with 1024
 $(COSIM): rtl/alkor_ctrl.sv benches/alkor_ctrl_cosim.sv
