@@ -114,11 +114,14 @@ cal: all
 	  || $(MAKE) model
 	$(PYTHON) benches/cal.py
 
-# once, outside ci: the search's last decisions on transistors at tt, on the trim bench's
-# mismatch sample with the largest untrimmed offset
-CAL_SAMPLE ?= 24
+# once, outside ci: the search's last decisions on transistors at tt, on three samples of
+# the trim bench's mismatch run (largest positive and negative untrimmed offsets, residual
+# nearest half a step); the other samples run only the dc search
+TRIM_RUN := build/signoff/alkor.sim.trim/spec/trim
 cal-check: all
-	ALKOR_CAL_SAMPLE=$(CAL_SAMPLE) $(SIGNOFF) sim $(CONFIG) cal_check --corner tt --samples 30
+	$(SIGNOFF) sim $(CONFIG) trim --corner tt --samples 30
+	samples=$$($(PYTHON) benches/cal_pick.py $(TRIM_RUN)) && \
+	  ALKOR_CAL_SAMPLES=$$samples $(SIGNOFF) sim $(CONFIG) cal_check --corner tt --samples 30
 
 # the datasheet from the last whole run, which it makes first when there is none
 VENV := build/venv/bin/python

@@ -22,11 +22,14 @@ def deck(header, netlist, vdd, vref, temps):
     # the ground end of the divider sits low by the share of the output common mode
     # that reaches the inputs, so that they sit at vref/2 as in the modulator
     low = vref / 2 - (vdd / 2 - vref / 2) * GROUND / FEEDBACK
+    # the ota is the first instance, as in alkor_mod, so that a mismatch sample draws
+    # the same ota here as in the loop
     lines = [
         "alkor_ota dc offset at the trim chain codes, closed dc loop",
         ".include %s" % header,
         ".include %s" % netlist,
         "Vdd vdd 0 %g" % vdd,
+        "Xota inp inn outp outn outp outn vcm ibias_p ibias_n trim4 trim3 trim2 trim1 trim0 vdd 0 alkor_ota",
         "Xbias ibias_p ibias_n vcm vdd 0 alkor_bias",
     ]
 
@@ -46,7 +49,6 @@ def deck(header, netlist, vdd, vref, temps):
         "Rgn inn low %g" % GROUND,
         "Rfp outp inn %g" % FEEDBACK,
         "Rfn outn inp %g" % FEEDBACK,
-        "Xota inp inn outp outn outp outn vcm ibias_p ibias_n trim4 trim3 trim2 trim1 trim0 vdd 0 alkor_ota",
         ".control",
         "set num_threads=1",
         "save v(inp) v(inn) v(outp) v(outn)",

@@ -148,19 +148,32 @@ def metal_rules(region, dbu, figures):
     figures["topmetal2_wide_space_violations"] = report("TM2.bR", markers, dbu)
 
 
+def check(path, top):
+    figures = {}
+    dbu, region = load(path, top)
+    if region(ACTIV).is_empty():
+        raise CheckError("no Activ shapes")
+    lu_b(region, dbu, figures)
+    metal_rules(region, dbu, figures)
+    return figures
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("gds")
+    parser.add_argument("gds", nargs="+", help="layouts, each checked on its own and the counts added")
     parser.add_argument("--top")
     args = parser.parse_args()
+    if args.top and len(args.gds) > 1:
+        print("check_rules: --top names the top cell of one layout only", file=sys.stderr)
+        return 2
 
-    figures = {}
+    totals = {}
     try:
-        dbu, region = load(args.gds, args.top)
-        if region(ACTIV).is_empty():
-            raise CheckError("no Activ shapes")
-        lu_b(region, dbu, figures)
-        metal_rules(region, dbu, figures)
+        for path in args.gds:
+            if len(args.gds) > 1:
+                print("%s:" % path, file=sys.stderr)
+            for name, value in check(path, args.top).items():
+                totals[name] = totals.get(name, 0) + value
     except CheckError as error:
         print("check_rules: %s" % error, file=sys.stderr)
         return 2
@@ -168,7 +181,7 @@ def main():
         print("check_rules: %s: %s" % (type(error).__name__, error), file=sys.stderr)
         return 2
 
-    for name, value in figures.items():
+    for name, value in totals.items():
         print("%s = %d" % (name, value))
     return 0
 

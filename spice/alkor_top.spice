@@ -4,11 +4,12 @@
 .subckt alkor_top vinp vinn clk rst_n cal_en outp outn cal trim4 trim3 trim2 trim1 trim0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid overrange vref vdd vss
 
+* the modulator first, so that its ota keeps the trim bench's mismatch draw
+xmod vinp vinn outp outn bit clkm cal trim4 trim3 trim2 trim1 trim0 vref vdd vss alkor_mod
+
 * clock tree
 xclkbuf clkm clk vdd vss sg13g2_buf_2
 xbitbuf bitd bit vdd vss sg13g2_buf_1
-
-xmod vinp vinn outp outn bit clkm cal trim4 trim3 trim2 trim1 trim0 vref vdd vss alkor_mod
 
 * controller
 * thresholds equal, because a gap between them gives x states that verilog counts as extra edges

@@ -145,6 +145,32 @@ class CheckRules(unittest.TestCase):
         figures, _ = self.figures("two_tops", "--top", "alkor_ota")
         self.assertEqual(figures["metal1_wide_space_violations"], 0)
 
+    def test_several_layouts_add_up(self):
+        paths = [os.path.join(self.folder, case + ".gds") for case in ("m1_space", "clean", "lu_far")]
+        for order in (paths, paths[::-1]):
+            result = subprocess.run([sys.executable, SCRIPT] + order, capture_output=True, text=True,
+                                    timeout=120)
+            self.assertEqual(result.returncode, 0, result.stderr)
+            figures = dict(re.fullmatch(r"(\w+) = (\d+)", line).groups() for line in result.stdout.splitlines())
+            self.assertEqual(figures["metal1_wide_space_violations"], "1")
+            self.assertEqual(figures["lu_b_violations"], "1")
+            self.assertEqual(figures["metal1_wide_lines"],
+                             str(sum(self.figures(case)[0]["metal1_wide_lines"]
+                                     for case in ("m1_space", "clean", "lu_far"))))
+
+    def test_one_bad_layout_among_several_fails(self):
+        for bad in ("missing", "garbled", "no_activ"):
+            with self.subTest(bad=bad):
+                paths = [os.path.join(self.folder, case + ".gds") for case in ("clean", bad)]
+                result = subprocess.run([sys.executable, SCRIPT] + paths, capture_output=True, text=True,
+                                        timeout=120)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertEqual(result.stdout, "")
+        paths = [os.path.join(self.folder, case + ".gds") for case in ("clean", "m1_space")]
+        result = subprocess.run([sys.executable, SCRIPT, "--top", "alkor_ota"] + paths, capture_output=True,
+                                text=True, timeout=120)
+        self.assertNotEqual(result.returncode, 0)
+
     def test_bad_inputs_fail(self):
         for case, options in [("missing", []), ("garbled", []), ("no_activ", []),
                               ("no_metal1", []), ("two_tops", []),
