@@ -98,21 +98,26 @@ def start(folder, name, title, body, header, netlist):
     os.makedirs(path, exist_ok=True)
     with open(os.path.join(path, name + ".sp"), "w") as handle:
         handle.write("%s\n.include %s\n.include %s\n%s" % (title, header, netlist, body))
+    # stderr apart, because its notes would split the echoed lines where the two meet
     log = open(os.path.join(path, name + ".log"), "w")
-    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=path, stdout=log, stderr=subprocess.STDOUT)
-    return {"name": name, "path": path, "process": process, "log": log}
+    errors = open(os.path.join(path, name + ".err"), "w")
+    process = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=path, stdout=log, stderr=errors)
+    return {"name": name, "path": path, "process": process, "log": log, "errors": errors}
 
 
 def finish(run):
-    """Wait for a run, and return its log, failing on an ngspice error."""
+    """Wait for a run, and return its log, failing on an ngspice error in it or in stderr."""
     status = run["process"].wait()
     run["log"].close()
+    run["errors"].close()
     with open(os.path.join(run["path"], run["name"] + ".log")) as handle:
         text = handle.read()
+    with open(os.path.join(run["path"], run["name"] + ".err")) as handle:
+        error_text = handle.read()
     if status != 0:
         raise MeasureError("%s: ngspice exited with %d" % (run["name"], status))
     # gmin and source stepping report their own failures as warnings and go on
-    errors = [line for line in text.splitlines() if "warning" not in line.lower()
+    errors = [line for line in (text + "\n" + error_text).splitlines() if "warning" not in line.lower()
               and (line.lower().startswith("error") or "failed" in line or "no such vector" in line
                    or "aborted" in line or "too small" in line)]
     if errors:
