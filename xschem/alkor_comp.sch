@@ -135,38 +135,4 @@ C {lab_pin.sym} 2020 270 0 1 {name=l89 lab=qb}
 C {lab_pin.sym} 1980 300 0 0 {name=l90 lab=q}
 C {lab_pin.sym} 2020 330 0 1 {name=l91 lab=vss}
 C {lab_pin.sym} 2020 300 0 1 {name=l92 lab=vss}
-C {capa.sym} -700 700 0 0 {name=C1 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -700 670 0 0 {name=l93 lab=tail}
-C {lab_pin.sym} -700 730 0 0 {name=l94 lab=vss}
-C {capa.sym} -600 700 0 0 {name=C2 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -600 670 0 0 {name=l95 lab=drainp}
-C {lab_pin.sym} -600 730 0 0 {name=l96 lab=vss}
-C {capa.sym} -500 700 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -500 670 0 0 {name=l97 lab=drainn}
-C {lab_pin.sym} -500 730 0 0 {name=l98 lab=vss}
-C {capa.sym} -400 700 0 0 {name=C4 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -400 670 0 0 {name=l99 lab=decp}
-C {lab_pin.sym} -400 730 0 0 {name=l100 lab=vss}
-C {capa.sym} -300 700 0 0 {name=C5 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -300 670 0 0 {name=l101 lab=decn}
-C {lab_pin.sym} -300 730 0 0 {name=l102 lab=vss}
-C {capa.sym} -200 700 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -200 670 0 0 {name=l103 lab=setp}
-C {lab_pin.sym} -200 730 0 0 {name=l104 lab=vss}
-C {capa.sym} -100 700 0 0 {name=C7 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -100 670 0 0 {name=l105 lab=setn}
-C {lab_pin.sym} -100 730 0 0 {name=l106 lab=vss}
-C {capa.sym} 0 700 0 0 {name=C8 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 670 0 0 {name=l107 lab=stackq}
-C {lab_pin.sym} 0 730 0 0 {name=l108 lab=vss}
-C {capa.sym} 100 700 0 0 {name=C9 m=1 value=1f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 670 0 0 {name=l109 lab=stackqb}
-C {lab_pin.sym} 100 730 0 0 {name=l110 lab=vss}
-C {capa.sym} 200 700 0 0 {name=C10 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 670 0 0 {name=l111 lab=q}
-C {lab_pin.sym} 200 730 0 0 {name=l112 lab=vss}
-C {capa.sym} 300 700 0 0 {name=C11 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 670 0 0 {name=l113 lab=qb}
-C {lab_pin.sym} 300 730 0 0 {name=l114 lab=vss}
-T {wire loads, estimated until the layout exists} -700 780 0 0 0.2 0.2 {}
 T {typed out by xschem/generate/alkor_comp.py, change it there and run it again} -700 -460 0 0 0.2 0.2 {}

@@ -39,10 +39,6 @@ DEVICES = [
     ("n", "M22", 2000, 300, "0.3u", "0.13u", "qb", "q", "vss", "vss", None),
 ]
 
-WIRE_LOADS = [("tail", "3f"), ("drainp", "2f"), ("drainn", "2f"), ("decp", "3f"), ("decn", "3f"),
-              ("setp", "2f"), ("setn", "2f"), ("stackq", "1f"), ("stackqb", "1f"),
-              ("q", "3f"), ("qb", "3f")]
-
 
 def build():
     sheet = Sheet()
@@ -52,10 +48,6 @@ def build():
 
     for kind, name, x, y, w, l, drain, gate, source, bulk, note in DEVICES:
         sheet.mos(kind, name, x, y, w, l, drain, gate, source, bulk, note=note)
-
-    for index, (net, value) in enumerate(WIRE_LOADS):
-        sheet.cap(-700 + 100 * index, 700, net, value)
-    sheet.text(-700, 780, "wire loads, estimated until the layout exists")
     return sheet
 
 
