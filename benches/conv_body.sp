@@ -41,6 +41,8 @@ xtop vinp vinn clk rst_n cal_en outp outn cal trim4 trim3 trim2 trim1 trim0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* two time points can fall closer than ten digits resolve
+set numdgt=15
 save vsupply#branch vrefsrc#branch valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 overrange
 save v(outp) v(outn) v(xtop.xmod.vgp) v(xtop.xmod.vgn) v(xtop.bit)
 let stop = 2.5u + (32 + clocks) * 500n

@@ -47,6 +47,10 @@ xcomp outn outp clkm q qb vdd 0 alkor_comp
 
 .ic v(outp)={vdd/2} v(outn)={vdd/2} v(vgp)={vref/2} v(vgn)={vref/2}
 
+* the comparator's latch starts on a decision, because an operating point that falls back to a
+* transient one leaves it at mid-supply
+.ic v(q)=0 v(qb)={vdd}
+
 * the flip-flop starts holding the majority bit, so that no extra minority clock shifts the
 * integrator away from the range that the loop would give it
 .ic v(xdac.master)={lin_first*vdd} v(xdac.masterb)={(1-lin_first)*vdd}
@@ -56,6 +60,8 @@ xcomp outn outp clkm q qb vdd 0 alkor_comp
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* two time points can fall closer than ten digits resolve
+set numdgt=15
 save v(outp) v(outn) v(vgp) v(vgn) v(bit)
 
 * levels whose ideal ones density is 1/18, 1/6, 1/3, 1/2, 2/3, 5/6 and 17/18, each with the
