@@ -29,6 +29,7 @@ C {sg13g2_pr/rhigh.sym} 0 300 0 0 {name=R4 w=1e-6 l=135.2e-6 model=rhigh body=vs
 C {lab_pin.sym} 0 270 0 1 {name=l7 lab=ip3}
 C {lab_pin.sym} 0 330 0 1 {name=l8 lab=ip}
 T {w = 1 um, 200 kohm with heads} -60 360 0 0 0.2 0.2 {}
+T {the layout adds a dummy segment at each end of the array with both heads on vss, which LVS drops as shorted, so none is drawn here} -60 390 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 200 0 0 0 {name=R5 w=1e-6 l=135.2e-6 model=rhigh body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 200 -30 0 1 {name=l9 lab=vinn}
 C {lab_pin.sym} 200 30 0 1 {name=l10 lab=in1}
@@ -139,38 +140,3 @@ C {sg13g2_pr/cap_cmim.sym} 1300 0 0 0 {name=C3 model=cap_cmim w=63.2e-6 l=63.2e-
 C {lab_pin.sym} 1300 -30 0 1 {name=l85 lab=vgp}
 C {lab_pin.sym} 1300 30 0 1 {name=l86 lab=outn}
 T {bottom plates on the driven outputs, so their substrate capacitance loads the OTA and not the summing nodes} 900 80 0 0 0.2 0.2 {}
-T {wire loads} 0 1060 0 0 0.3 0.3 {}
-C {capa.sym} 0 1200 0 0 {name=C5 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1170 0 1 {name=l89 lab=vgn}
-C {lab_pin.sym} 0 1230 0 1 {name=l90 lab=vss}
-C {capa.sym} 150 1200 0 0 {name=C6 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 150 1170 0 1 {name=l91 lab=vgp}
-C {lab_pin.sym} 150 1230 0 1 {name=l92 lab=vss}
-C {capa.sym} 300 1200 0 0 {name=C7 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1170 0 1 {name=l93 lab=ip}
-C {lab_pin.sym} 300 1230 0 1 {name=l94 lab=vss}
-C {capa.sym} 450 1200 0 0 {name=C8 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 450 1170 0 1 {name=l95 lab=in}
-C {lab_pin.sym} 450 1230 0 1 {name=l96 lab=vss}
-C {capa.sym} 600 1200 0 0 {name=C9 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1170 0 1 {name=l97 lab=dp}
-C {lab_pin.sym} 600 1230 0 1 {name=l98 lab=vss}
-C {capa.sym} 750 1200 0 0 {name=C10 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 750 1170 0 1 {name=l99 lab=dn}
-C {lab_pin.sym} 750 1230 0 1 {name=l100 lab=vss}
-C {capa.sym} 900 1200 0 0 {name=C11 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 1170 0 1 {name=l101 lab=dacp}
-C {lab_pin.sym} 900 1230 0 1 {name=l102 lab=vss}
-C {capa.sym} 1050 1200 0 0 {name=C12 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1050 1170 0 1 {name=l103 lab=dacn}
-C {lab_pin.sym} 1050 1230 0 1 {name=l104 lab=vss}
-C {capa.sym} 1200 1200 0 0 {name=C13 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1200 1170 0 1 {name=l105 lab=outp}
-C {lab_pin.sym} 1200 1230 0 1 {name=l106 lab=vss}
-C {capa.sym} 1350 1200 0 0 {name=C14 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1350 1170 0 1 {name=l107 lab=outn}
-C {lab_pin.sym} 1350 1230 0 1 {name=l108 lab=vss}
-C {capa.sym} 1500 1200 0 0 {name=C15 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1500 1170 0 1 {name=l109 lab=calb}
-C {lab_pin.sym} 1500 1230 0 1 {name=l110 lab=vss}
-T {50 fF on each output stands for the Metal5 bottom plate of 4,000 um2 over substrate and its wiring} 1200 1260 0 0 0.2 0.2 {}
