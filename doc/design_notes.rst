@@ -398,3 +398,163 @@ before the flip-flop applies it, so the model's first decision was taken on a st
 a step away from the one the comparator saw. The model now starts from the state at that
 rising edge (conv_post.py prints it as state_decided_mv), and on the same three
 conversions the counts agree exactly at tt, slow and fast.
+
+Echoed figures split by ngspice's notes
+---------------------------------------
+
+The first calibration check on three samples stopped on "no draw echoed for x127 factuo",
+although the transient had finished. The model bench's helpers sent ngspice's stdout and
+stderr to one log, and a gmin-stepping note on stderr, which is not buffered, landed inside
+an echoed line of the buffered stdout. The same could break any figure that the model
+bench reads from its logs. Each run now writes stderr to a file of its own, which is still
+searched for errors, and the figures are read from stdout alone.
+
+Figures of one sample from two decks
+------------------------------------
+
+Every place that uses a mismatch sample was read for figures of one sample taken from two
+decks. The trim bench takes the untrimmed offset, the chosen code, the residual at the
+corner's temperature and the cold-to-hot residual from one run of one deck, and the
+datasheet's offset curves and trim steps come from those runs. `make mc` and the crossing
+runs report each sample's trim figures from the same deck, and their conversions only as
+counts, which nothing compares with the trim bench's samples. The calibration check was the
+only place that compared two decks, its DC table against its conversions. Every deck that
+judges the OTA's offset now instantiates it first (alkor_mod first in alkor_top, the OTA
+first in alkor_mod, in the trim deck and in the calibration check's decks), and the check
+compares the drawn width, length, threshold shift and mobility factor of every OTA
+transistor between its decks, failing where they differ. A test expands the trim deck, the
+calibration check's deck and the conversion bench with one seed and requires the same
+draw, and a deck with the bias first must draw another.
+
+Comparator port labels off metal
+--------------------------------
+
+The first comparator layout labelled vdd and vss on the metal1 of its tie rings, and
+Magic moved both labels onto the contact layers beneath, where they no longer count as
+ports on metal. Both now sit on the metal3 supply tracks in the top cell.
+
+Comparator metal spacing at short gates
+---------------------------------------
+
+With 0.13 um and 0.2 um fingers, a gate via beside the source and drain risers broke the
+metal2 spacing, and the first clock via left a metal1 notch. Each transistor now takes its
+gate contacts on one side only, 0.3 um out from the gate head, with the risers on the other
+side. Two short set tracks also fell under the metal3 minimum area once the spines moved
+inward, and every track is now at least 0.75 um long.
+
+Comparator kick unequal between decisions
+-----------------------------------------
+
+The first extracted comparator left 16.6 uV on its inputs after one decision and 18.5 uV
+after the other. inp and inn ran on tracks at different heights, and the extraction's
+sidewall coupling, which reaches several um, saw the drain tracks above and below them
+differently. Running each gate net past a track at the mirrored position balanced the
+tail's share but left 2.4 uV from the drains. Metal3 shields on vss above and below the
+gate tracks now hide the drain tracks, and the two decisions agree within 0.02 uV.
+
+Comparator decision nodes heavier than estimated
+------------------------------------------------
+
+With the spines outside the device rows, each decision node carried 13.8 fF against the
+schematic's estimate of 3 fF, and a decision at 1 mV took 4.65 ns at the slow corner.
+Spines in the gaps between the transistors brought the load to 9.1 fF and the decision to
+3.65 ns, 13.7 times inside the 50 ns row. Shields between decp and decn added load and
+gained nothing, so they were left out.
+
+Kick bench without an operating point
+-------------------------------------
+
+With a clocked stand-in flip-flop as the load, the kick bench's operating point fell back
+to a transient one, its inputs started 9 mV short of their levels and drifted 83 uV during
+the measurement. The bench now reports a kick only where both inputs sat within 50 uV of
+their levels before the edge, and where each copy decided as driven.
+
+Repeated time point in the lin tables
+-------------------------------------
+
+A lin run stopped in its post script with "time does not rise": two time points 1e-18 s
+apart were written identically at the ten digits of wrdata. The lin and conversion decks
+now write their tables with fifteen digits, as the calibration check already did.
+
+Comparator kickback in the loop
+-------------------------------
+
+The kick into the comparator's inputs grows with the input, because the input pair's gate
+capacitance rises by about 2.7 fF from precharge to the decided state, about 2.5 aC for
+each mV of input. At 50 mV the drawn comparator leaves 17.6 uV on inputs of 6 pF at tt
+(0.11 fC), against 0.56 pC of DAC charge a clock. Its share of the loop's error was
+measured with the lin bench at tt, once as built and once on a copy that moved the
+comparator's inputs onto a static pair at vdd/2 and left its mean input capacitance (3.9
+fF) on each output. The difference per level was below 0.001 LSB at every level: a gain of
+-0.00024 LSB at 0.9 V and an offset of +0.00018 LSB with the drawn comparator, and less
+with the schematic's. In the same runs the virtual grounds step together, by -2.2 mV at
+each rising edge with the drawn comparator (-3.0 mV with the schematic) and back by about
+2.1 mV at the falling edge, and their differential part stays within 0.12 mV and follows
+the integrator state. The opposite jumps of about 4 mV a side were not seen in these runs.
+
+Resistor network metal2 notch at the cal inverter
+-------------------------------------------------
+
+The first DRC of the drawn resistor network found two M2.b errors at the cal inverter's
+output, where a 0.2 um wire joined the calb via stack to the drain column and left a
+0.055 um notch on each side of the 0.38 um stack pad. The wire is now drawn as tall as the
+pad.
+
+Dummy resistors in LVS
+----------------------
+
+The kit's netgen setup keeps a shorted or floating dummy rhigh as a device, so a dummy at
+each end of the resistor array would read as two extra resistors. signoff drops every
+device whose terminals share one net before netgen, resistors included, so both dummies
+are tied to vss at both ends and the schematic carries none.
+
+Resistor body capacitance counted once
+--------------------------------------
+
+The rhigh model carries the body capacitance of each segment (19.1 fF at tt), and Magic
+extracts its own, about 20 fF to vss, onto the floating node under each body, which joins
+nothing. The loop therefore sees the body capacitance once. The coupling bench confirms it:
+each DAC path lags by 12.9 fF extracted against the 12.7 fF that a sixth of the body
+capacitance of a path predicts.
+
+Coupling bench read low with 1 ns edges
+---------------------------------------
+
+The resistor network's coupling bench first read 2.36 fC for a known 2 fF stand-in from
+cal into a virtual ground with a 1.2 V step. With gear integration, the capacitor current
+at the few time points of a 1 ns edge does not integrate back to C times the step under the
+measure's trapezoids. The cal edges are now 5 ns with a 0.2 ns step limit, and the
+stand-in reads 2.40 fC.
+
+Capacitance imbalance resolved to 0.01 fF
+-----------------------------------------
+
+The first extracted imbalance of the virtual grounds read 0.8 fF at every corner, because
+the two capacitances of 6.13 pF passed between ac plots as variables, which ngspice writes
+with six digits. The bench now reads each value from its own plot at full precision and
+gives 0.801 to 0.803 fF.
+
+cap_cmim clamped to 30 um
+-------------------------
+
+Magic's cap_cmim generator limits w and l to 30 um unless told otherwise, which would cut
+the 63.2 um integrating capacitors down. The script passes wmax and lmax of 75 um, and LVS
+holds the size.
+
+Conversion stopped at a DAC edge with the network and comparator drawn
+----------------------------------------------------------------------
+
+With the resistor network and the comparator both extracted, the conversion at tt and 0 V
+stopped with a time step too small at 5.502 us, the end of a falling clock edge, where the
+DAC drivers switch. The step collapsed over the last 50 fs while dacn moved by 0.26 V, and
+ngspice named vinp as the trouble node. The operating point of the same deck reported a
+singular matrix at joints between rhigh segments and at nodes of the bias, and needed
+source stepping. With 1 pF on each input pin the stop moved to 49.5 us at a node of the
+trim inverters, and with either block simulated from its schematic, or the old instance
+order, the first 22.5 us completed; a change anywhere moved the stop, so none of these was
+a cure. A maximum step of 1 ns made it stop earlier (1.502 us). ngspice's rshunt option,
+1 fS from every node to ground, removed the stop. The two conversions at tt that completed
+without it (-0.6 V and +0.6 V) give the same counts with it, and corrected counts within
+2e-6 counts (0.111058 and 0.111056 at -0.6 V, -0.013529 at +0.6 V). At the
+virtual grounds it draws 0.45 fA against the 0.56 uA of the DAC, so it is set for every
+bench of the loop and the crossing runs, beside gear and a relative tolerance of 1e-4.
