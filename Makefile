@@ -6,10 +6,11 @@ COSIM_LONG := build/sim/alkor_ctrl_cosim_1024.vvp
 SWEEP := build/sim/model_sweep.vvp
 CONFIG := signoff/alkor.toml
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-DRAWN := alkor_ota $(patsubst layout/%.tcl,%,$(filter-out layout/alkor_ota.tcl,$(wildcard layout/alkor_*.tcl)))
+DRAWN := alkor_ota alkor_rnet alkor_comp
 LAYOUTS := $(patsubst %,build/layout/%.gds,$(DRAWN))
 EXTRACTED := $(patsubst %,build/extracted/%_merged.spice,$(DRAWN))
 PYTHON ?= python3
+comma := ,
 SIGNOFF ?= signoff
 BENCHES := conv lin ota_ac stb startup trim comp trimdir calleak
 
@@ -50,11 +51,12 @@ build/extracted/%.spice: build/layout/%.gds build/netlist/%.spice signoff/%.toml
 build/extracted/%_merged.spice: build/extracted/%.spice layout/merge_fingers.py
 	$(PYTHON) layout/merge_fingers.py $< $@
 
-layout-png: doc/alkor_ota_layout.png
+layout-png: doc/alkor_layout.png
 
-doc/alkor_ota_layout.png: build/layout/alkor_ota.gds layout/plot_layout.py
+# the drawn blocks side by side, to one scale
+doc/alkor_layout.png: $(LAYOUTS) layout/plot_layout.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/plot_layout.py \
-	  -rd gds=$< -rd png=$@ -rd width=800
+	  -rd gds=$(subst $(eval) ,$(comma),$(LAYOUTS)) -rd png=$@ -rd width=900
 
 # the benches run the controller with 128-clock conversions, the crossing runs with 1024
 $(COSIM): rtl/alkor_ctrl.sv benches/alkor_ctrl_cosim.sv

@@ -490,7 +490,10 @@ fF) on each output. The difference per level was below 0.001 LSB at every level:
 with the schematic's. In the same runs the virtual grounds step together, by -2.2 mV at
 each rising edge with the drawn comparator (-3.0 mV with the schematic) and back by about
 2.1 mV at the falling edge, and their differential part stays within 0.12 mV and follows
-the integrator state. The opposite jumps of about 4 mV a side were not seen in these runs.
+the integrator state. A conversion at tt and -0.6 V with all three drawn blocks shows the
+same: both virtual grounds step down by 2.3 mV together at each rising edge, and their
+separation follows the DAC state (12.3 mV while the bit is high, 2.0 mV while it is low),
+changing at the falling edge where the DAC switches and not at the decision.
 
 Resistor network metal2 notch at the cal inverter
 -------------------------------------------------

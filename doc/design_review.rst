@@ -269,3 +269,68 @@ was built.
        clock later.
      - controller bench and reset test (controller_bench, controller_reset); the flow
        (flow_setup_slow, flow_setup_fast, flow_hold_slow, flow_hold_fast, flow_violations)
+
+Review of the signed-off build
+------------------------------
+
+The build that first ended SIGNOFF PASS was read against its CI report, the leaf
+netlists, the conversion waveform of the datasheet and the records of the checks outside
+CI, and the plan of the next step was checked against them. The cases below held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - ngspice draws a sample's mismatch in the order in which it expands the instances, so
+       the trim deck (bias, then OTA) and the calibration check's conversions (clock buffer,
+       bias, resistor network, then OTA) simulated two different OTAs for one seed. The
+       1.2 mV that the check read as an offset of the loop was the difference of the two
+       draws.
+     - high
+     - The OTA is the first instance of every deck that judges its offset, and the check
+       compares the drawn width, length, threshold shift and mobility factor of every OTA
+       transistor between its DC deck and each conversion, failing where one differs. Its
+       three samples are picked from the trim bench's run.
+     - tests/test_draw.py; the calibration check on three samples (Checks outside CI)
+   * - 25
+     - The comparator's kickback is a charge per decision that no symmetry can make common
+       mode, and an asymmetric layout would add offset to it.
+     - low
+     - The comparator is drawn mirror-symmetric with its gate tracks shielded, and its row
+       holds the differential kick that one decision leaves on its inputs to the
+       schematic's worst figure. Its share of gain and offset in the loop was measured with
+       the lin bench (design notes, Comparator kickback in the loop).
+     - comp_kick at every corner (alkor_comp configuration)
+   * - 26
+     - A planted circuit fault that patches only a schematic is no longer simulated once the
+       block is drawn, because the loop benches read the extraction. cint_density would
+       then leave the INL unchanged and the fault check would fail.
+     - high
+     - cint_density makes the same slip in the resistor network's schematic and in its
+       layout script, and its build remakes the netlist, the layout and the merged
+       extraction.
+     - the faults check of signoff/alkor.toml
+   * - 27
+     - Drawing a block changes the devices that every loop deck expands before the OTA, so
+       each sample's OTA moves again and a recorded calibration check goes stale.
+     - medium
+     - alkor_mod instantiates the OTA first and alkor_top instantiates alkor_mod first, so
+       the OTA's draw no longer depends on which other blocks are extracted.
+     - tests/test_draw.py (the conversion bench and the check's conversion must draw the
+       trim deck's OTA, and a deck with the bias first must not)
+   * - 28
+     - A drawn block's own row must be one that its drawing can spoil. The resistors' match
+       cannot move with placement (the kit's rhigh mismatch has no position term, LVS holds
+       the sizes), and the comparator's decision time has a wide margin.
+     - medium
+     - The resistor network is judged on the capacitance imbalance of its virtual grounds
+       and the charge that a DAC or cal edge couples into them, the comparator on its kick
+       per decision, each from its extraction.
+     - rnet_vg_imbalance, rnet_dac_charge, rnet_cal_charge (alkor_rnet configuration) and
+       comp_kick (alkor_comp configuration) at every corner

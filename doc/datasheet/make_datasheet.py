@@ -25,7 +25,7 @@ RUN = "build/signoff/alkor"
 OUTPUT = "doc/datasheet.rst"
 FIGURES = "doc/datasheet"
 OUTSIDE_CI = "doc/outside_ci.rst"
-LAYOUT_PICTURE = "doc/alkor_ota_layout.png"
+LAYOUT_PICTURE = "doc/alkor_layout.png"
 README = "README.md"
 CONTROLLER = "rtl/alkor_ctrl.sv"
 CONVERSION_BODY = "benches/conv_body.sp"
@@ -41,13 +41,17 @@ WAVEFORM_VIND = -0.6
 WAVEFORM_START = 40e-6
 WAVEFORM_CLOCKS = 16
 
+# analog blocks in the order that a source names them
+BLOCKS = (("alkor_ota", "OTA"), ("alkor_rnet", "resistor network"), ("alkor_comp", "comparator"),
+          ("alkor_dac", "DAC drivers"), ("alkor_bias", "bias"))
+
 # benches whose figures come from no transistor netlist of the analog blocks
 BENCH_SOURCES = {
     "model": "real-number model",
     "model_inl": "real-number model",
     "controller": "controller RTL around the model",
     "flow": "routed controller",
-    "rules": "drawn OTA layout",
+    "rules": "drawn layouts",
 }
 
 
@@ -432,8 +436,8 @@ class Run:
             kinds = set()
             for point in self.bench_points(bench):
                 cells, extracted = cells_of(self.bench_folder(bench, point))
-                kinds.add("extracted OTA" if "alkor_ota" in extracted
-                          else "schematic OTA" if "alkor_ota" in cells else "schematic")
+                drawn = [name for cell, name in BLOCKS if cell in extracted]
+                kinds.add("extracted " + words(drawn) if drawn else "schematic")
             if len(kinds) != 1:
                 raise DatasheetError("bench %s mixes %s" % (bench, " and ".join(sorted(kinds))))
             source = kinds.pop()
@@ -583,7 +587,7 @@ def characteristics(run):
         row_line(run, "INL, 129 levels over +-0.85 V", "inl"),
         row_line(run, "DNL, 4096 levels over +-0.85 V", "dnl_stretch"),
         row_line(run, "Model against transistors, 128-clock count at +0.6 V", "model_agreement",
-                 source=" against the conversion with the extracted OTA"),
+                 source=" against the transistor conversion of the same bench"),
         row_line(run, "Front-end transfer error (lin_inl)", "lin_inl"),
         row_line(run, "OTA DC gain", "ota_gain"),
         row_line(run, "Differential loop phase margin", "pm_differential"),
@@ -791,15 +795,21 @@ def document(run, lines, curves, commit, changed, dirty, when):
         text += (" The working tree held changes not in that commit when this datasheet was built, "
                  "and the scripts that the command benches run are not among the files compared.")
     parts.append(paragraph(text))
-    extracted = sorted(bench for bench, source in run.sources.items() if source == "extracted OTA")
-    schematic_ota = sorted(bench for bench, source in run.sources.items() if source == "schematic OTA")
-    text = ("In the benches %s the OTA core (alkor_ota) is simulated from its extracted layout, and every "
-            "other block from its schematic." % words(extracted))
-    if schematic_ota:
-        text += " In the benches %s the OTA core is simulated from its schematic." % words(schematic_ota)
+    by_source = {}
+    for bench, source in sorted(run.sources.items()):
+        if source.startswith("extracted ") or source == "schematic":
+            by_source.setdefault(source, []).append(bench)
+    sentences = []
+    for source, benches in sorted(by_source.items()):
+        if source == "schematic":
+            sentences.append("In the benches %s every block is simulated from its schematic." % words(benches))
+        else:
+            sentences.append("In the benches %s the %s are simulated from their extracted layouts, and every "
+                             "other block from its schematic." % (words(benches), source[len("extracted "):]))
+    text = " ".join(sentences)
     text += (" The model rows come from the real-number model, whose parameters are taken from block "
-             "simulations at the same corner with the extracted OTA. The controller rows come from its "
-             "RTL and from the controller routed through the kit's OpenROAD flow.")
+             "simulations at the same corner with the blocks that the model bench lists. The controller rows "
+             "come from its RTL and from the controller routed through the kit's OpenROAD flow.")
     parts.append(paragraph(text))
 
     parts.append(heading("Pins", "-"))
@@ -915,8 +925,10 @@ def draw_curves(run, figures, output):
         ("Integrator in one conversion", image("conversion.png"),
          "Integrator outputs, virtual grounds and the bit over %d clocks of the conversion at %g V at tt "
          "(conv bench, %s)." % (WAVEFORM_CLOCKS, WAVEFORM_VIND, run.netlist("conv"))),
-        ("Layout of the OTA core", os.path.relpath(layout, here),
-         "alkor_ota as drawn: the folded-cascode OTA, its CMFB and the trim."),
+        ("Layout of the drawn blocks", os.path.relpath(layout, here),
+         "From left to right, alkor_ota (the folded-cascode OTA, its CMFB and the trim), alkor_rnet (the "
+         "input and DAC resistors, their switches and the integrating capacitors) and alkor_comp (the "
+         "StrongARM comparator and its latch), as drawn, to one scale."),
     ]
 
 

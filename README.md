@@ -20,14 +20,22 @@ All devices are sg13_lv transistors and the kit's rhigh, rppd and cap_cmim. Each
 DAC resistor is 800 kohm, four rhigh segments of 200 kohm in series, and each integrating
 capacitor is 6 pF, so RC is 4.8 us at tt. The leaf blocks are xschem schematics in
 `xschem/`, the modulator and the top level are SPICE in `spice/`, and the controller is
-SystemVerilog in `rtl/`. The OTA core (alkor_ota: OTA, CMFB and trim) is drawn in
-`layout/alkor_ota.tcl`, and every loop bench simulates its extracted netlist. The
-real-number model of the modulator is `model/alkor_model.sv`, and the controller goes
-through the kit's stock OpenROAD flow by `flow/run.sh`. The datasheet (`doc/datasheet.rst`),
-the design review, the design notes, the crossing corners and the checks run outside CI
-are in `doc/`.
+SystemVerilog in `rtl/`. Three blocks are drawn, each by a Magic Tcl script in `layout/`:
+the OTA core (alkor_ota: OTA, CMFB and trim), the integrator's resistor network with its
+switches and capacitors (alkor_rnet) and the comparator (alkor_comp). Every loop bench
+simulates their extracted netlists, and the DAC drivers and the bias from their
+schematics. The real-number model of the modulator is `model/alkor_model.sv`, and the
+controller goes through the kit's stock OpenROAD flow by `flow/run.sh`. The datasheet
+(`doc/datasheet.rst`), the design review, the design notes, the crossing corners and the
+checks run outside CI are in `doc/`.
 
-![OTA core layout](doc/alkor_ota_layout.png)
+![Drawn blocks: alkor_ota, alkor_rnet and alkor_comp, left to right, to one scale](doc/alkor_layout.png)
+
+| Drawn block | Matching | Area |
+|---|---|---|
+| alkor_ota | common-centroid input pair with dummies, interdigitated sinks and top sources, matched CMFB pairs, trim units about the centre with dummies | 13,758 um2 |
+| alkor_rnet | sixteen rhigh segments in one array in the order A C B D D B C A D B C A A C B D with a dummy at each end, switches mirrored between two mirrored capacitors, virtual grounds on TopMetal1 straps in the gap | 15,624 um2 |
+| alkor_comp | mirror-symmetric StrongARM, cross-quad input pair with dummies, gate tracks shielded on vss | 335 um2 |
 
 ## Ports
 
@@ -150,16 +158,18 @@ make check    # the project's tests, then signoff run on every configuration in 
 `make netlist` writes the leaf netlists from xschem into `build/netlist/`, and `make rtl`
 compiles the controller for the conversion bench. `make corners` runs every bench at the
 three corners, and `make mc` runs the trim bench over 30 mismatch samples and the
-conversion over 3. `make layout` draws the OTA core with Magic into
-`build/layout/alkor_ota.gds`, `make pex` extracts it with `signoff extract` into
-`build/extracted/alkor_ota.spice` and writes the merged netlist that the loop benches
-simulate (`build/extracted/alkor_ota_merged.spice`), and `make layout-png` redraws
-`doc/alkor_ota_layout.png`. `make crossings` runs the crossing corners of
+conversion over 3. `make layout` draws the three drawn blocks with Magic into
+`build/layout/CELL.gds`, `make pex` extracts each with `signoff extract` into
+`build/extracted/CELL.spice` and writes the merged netlist that the loop benches simulate
+(`build/extracted/CELL_merged.spice`), and `make layout-png` redraws
+`doc/alkor_layout.png`. `make crossings` runs the crossing corners of
 `crossings/alkor_crossings.toml`, once and outside CI. `make model` runs the model bench
 at the three corners, and `make cal` runs the controller's whole offset search around the
 model with each corner's parameters (it runs `make model` first where a corner's parameter
 file is missing). `make model-check` and `make cal-check` are the two long transistor
-checks of Checks outside CI. `make datasheet` writes `doc/datasheet.rst` and its curves
+checks of Checks outside CI; `make cal-check` runs the trim bench over 30 samples at tt,
+picks three samples from it with `benches/cal_pick.py` and runs the search's last
+decisions on them. `make datasheet` writes `doc/datasheet.rst` and its curves
 from the last whole run in `build/signoff/alkor`, and makes that run first when there is
 none.
 
