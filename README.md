@@ -124,10 +124,30 @@ transistors) and a 1024-clock conversion at slow and -0.6 V are in Crossing corn
 devices, bcs passives, 1.08 V, 105 C), 2.1 dB above the limit, and that corner is a row of
 `signoff/alkor_ota.toml`.
 
-`signoff run signoff/alkor_ota.toml` judges the drawn OTA core alone: zero DRC errors in
-the kit's deck, an LVS match, the extraction, and the gain row on the kit's own extraction
-(61.2, 62.9 and 59.9 dB at tt, slow and fast, 57.1 dB at the hot low-supply corner). The
-core measures 13,758 um2. It ends SIGNOFF PASS.
+Each drawn block has a configuration of its own, which judges it alone: zero DRC errors in
+the kit's deck, an LVS match, the extraction, and one row at every corner that its drawing
+can spoil, simulated on the kit's own extraction. The limits of alkor_ota come from the
+specification; those of alkor_rnet and alkor_comp are the project's own. Each ended
+SIGNOFF PASS on commit 8c6d630.
+
+| Block | Row | Limit | tt | slow | fast | Run |
+|---|---|---|---|---|---|---|
+| alkor_ota | OTA DC gain | at least 55 dB | 61.2 dB | 62.9 dB | 59.9 dB | gain |
+| alkor_ota | OTA DC gain at ss devices, bcs passives, 1.08 V, 105 C | at least 55 dB | 57.1 dB | | | gain |
+| alkor_rnet | capacitance imbalance between vgn and vgp, Cint included | at most 10 fF | 0.80 fF | 0.80 fF | 0.80 fF | coupling |
+| alkor_rnet | differential charge into the virtual grounds by capacitance at a DAC edge | at most 56 fC | 23.8 fC | 23.8 fC | 23.9 fC | coupling |
+| alkor_rnet | differential charge into the virtual grounds at a cal edge | at most 56 fC | 0.34 fC | 0.34 fC | 0.32 fC | coupling |
+| alkor_comp | differential kick that one decision leaves on the inputs, each on 6 pF through 1 Mohm, worse decision | at most 23.4 uV | 17.57 uV | 13.72 uV | 19.48 uV | kick |
+
+The comparator's limit is the schematic's kick with its estimated wire loads at the fast
+corner (21.09, 16.89 and 23.32 uV at tt, slow and fast), so the drawn comparator kicks less
+than its schematic at every corner. The resistor network's 56 fC is a tenth of the 0.56 pC that a DAC
+path carries in a clock, so a tenth of a count. LVS matches 59 devices and 16 ports of alkor_ota, 30 devices and 11 ports of
+alkor_rnet and 23 devices and 7 ports of alkor_comp. The extraction adds 1085 fF of wiring
+capacitance to alkor_ota, 601 fF to alkor_rnet and 56.7 fF to alkor_comp. Areas are 13,758,
+15,624 and 335 um2. The planted layout faults crossed_pair_gate (an input pair gate on the
+wrong input, in `signoff/alkor_ota.toml`) and rnet_crossed_segment (one rhigh segment of one
+path wired into the other, in `signoff/alkor_rnet.toml`) are each caught by LVS.
 
 The model bench builds the real-number model at each corner from block simulations of
 its own (OTA gain, integrator swing, the offsets of the trim codes, the lin levels) and
@@ -136,8 +156,10 @@ started from the state at which the transistors decided their first counted bit.
 corrected counts agree within 0.017 counts at every corner. The controller and flow rows
 run at no corner: the controller bench is RTL around the model, and the flow times the
 routed controller at the kit's slow and fast Liberty corners itself. The planted faults
-(bias_no_startup, cint_density and search_decision_at_half in `signoff/alkor.toml`,
-crossed_pair_gate in `signoff/alkor_ota.toml`) are each shown caught.
+of `signoff/alkor.toml` (bias_no_startup, cint_density and search_decision_at_half) are
+each shown caught. cint_density makes the same slip in the resistor network's schematic and
+its layout script, and its build redraws and re-extracts the block, so the loop that it
+spoils is the extracted one.
 
 Checks too long for CI are in Checks outside CI (`doc/outside_ci.rst`). The model agrees
 with corrected 1024-clock transistor conversions at five levels at the slow corner within
@@ -182,7 +204,7 @@ none.
 | Icarus Verilog 13 (iverilog, vvp, ivlng) | the controller inside the conversion bench, the model, the controller bench and reset test |
 | OpenROAD-flow-scripts at `FLOW_HOME`, with OpenROAD, Yosys and KLayout | the controller through the kit's stock flow, timed by OpenROAD at the slow and fast Liberty corners |
 | xschem | netlists of the leaf blocks |
-| Magic 8.3 | the OTA core layout from the kit's device generators |
+| Magic 8.3 | the layouts of the three drawn blocks (OTA core, resistor network, comparator), from the kit's device generators |
 | KLayout | the layout picture in `doc/` |
 | Python 3 with pytest and the klayout module | the trim bench, the schematic generators, the layout rule checks and the tests |
 | matplotlib | the datasheet's curves, and the waveform figure of the design notes, drawn from a run outside CI |
