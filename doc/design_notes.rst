@@ -377,15 +377,19 @@ Loop offset beyond the OTA's on a mismatch sample
 -------------------------------------------------
 
 On mismatch sample 24 at tt, corrected counts with cal high read about 1.2 mV more
-negative offset at the OTA input than the DC trim bench finds for the OTA alone (-0.87 mV
-against +0.36 mV at code 01111), and a conversion of a shorted input reads the same
-(-0.995 mV). The count-based search would therefore pick code 10000 on transistors where
-the DC search picks 01111. Without mismatch the model, which takes the DC offset, agrees
-with the transistors' conversion within 0.013 counts of 128, so the extra offset comes
-from mismatch in a part of the loop that the DC bench leaves out or holds still
-(comparator, DAC drivers, the resistor network, or the OTA and CMFB under the clock's
-common-mode steps). It is not found yet. The measurements are in Checks outside CI, and
-the miss stands in signoff/pending.
+negative offset at the OTA input than the DC trim bench found for the OTA alone (-0.87 mV
+against +0.36 mV at code 01111), and a conversion of a shorted input read the same
+(-0.995 mV), so the count-based search would have picked code 10000 where the DC search
+picked 01111. The cause was not the loop. ngspice draws a sample's mismatch in the order in
+which it expands the instances, and the DC deck (bias, then OTA) and the conversions (clock
+buffer, bias, resistor network, then OTA) gave the OTA two different draws of one seed; on
+the trim deck of that sample the OTA's offset at code 01111 reads +0.357 mV as written,
++0.127 mV with one more bias instantiated first and -0.441 mV with the OTA before the bias.
+The OTA is now the first instance of every deck that judges its offset, and the check
+compares every OTA transistor's draw between its decks. On three samples picked from the
+trim table, with the OTA, resistor network and comparator extracted, the DC and cal-high
+offsets now agree within 0.064 mV at every code checked and the counts choose the DC code
+on each (Checks outside CI, Last decisions of the search on transistors).
 
 Model count one short at the fast corner
 ----------------------------------------
@@ -561,3 +565,18 @@ without it (-0.6 V and +0.6 V) give the same counts with it, and corrected count
 2e-6 counts (0.111058 and 0.111056 at -0.6 V, -0.013529 at +0.6 V). At the
 virtual grounds it draws 0.45 fA against the 0.56 uA of the DAC, so it is set for every
 bench of the loop and the crossing runs, beside gear and a relative tolerance of 1e-4.
+
+Inner nodes of the loop with three blocks drawn
+-----------------------------------------------
+
+The conversion at the fast corner and -0.6 V, the worst corrected count of the whole run of
+eb35b10, was rerun alone with the DAC ends, the buffered clock and the comparator outputs
+saved, and its inner nodes were read over the counted window. The integrator outputs ramp
+without clipping, differentially from -92 to +237 mV about an output common mode of 688 to
+695 mV, with small steps at each clock edge from the comparator's kick. The virtual grounds
+sit 17 mV apart in the clocks with the bit high and 3 mV apart the other way with it low, a
+level that follows the integration current through the OTA's finite gain and not a spike;
+their common mode moves by at most 4 mV at the clock edges. dacp and dacn reach 0 and
+vref with 27 mV of overshoot at their edges, switch 0.31 to 0.41 ns after the falling
+clock, and their edges lie within -134 to +71 ps of each other. Nothing here was new or
+out of place, and no change followed.

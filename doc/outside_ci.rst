@@ -1,9 +1,11 @@
 Checks outside CI
 =================
 
-These runs are too long for CI. Each was made once with the extracted OTA core in every
-loop, on the working tree that became commit 6d0de3a, and its results are recorded here
-as they came out. Where a script changed after its run, its section says so.
+These runs are too long for CI, and their results are recorded here as they came out.
+The first two sections were run once with the extracted OTA core in every loop, on the
+working tree that became commit 6d0de3a; the last was run on commit eb35b10, with the OTA,
+the resistor network and the comparator extracted. Where a script changed after its run,
+its section says so.
 
 Model against 1024-clock conversions
 ------------------------------------
@@ -98,47 +100,108 @@ The search picks the best code of the table at every corner. The three searches 
 Last decisions of the search on transistors
 -------------------------------------------
 
-`make cal-check` (`ALKOR_CAL_SAMPLE=24 signoff sim signoff/alkor.toml cal_check --corner
-tt --samples 30`) takes mismatch sample 24 at tt, the sample of the trim bench with the
-largest untrimmed offset (1.075 mV). Its DC search at 27 C chooses code 01111 with a
-residual of +0.360 mV, which lies within a tenth of a step (0.714 mV) of the half-step
-point, so either 01111 or 01110 may win on transistors. The check then runs 512-clock
-conversions with cal high at codes 01110, 01111 and 10000, and one in conversion at 01111
-with the input shorted at its pins, and converts each corrected count to an offset at
-the OTA input (gain 1 with cal high, 2 in conversion).
+`make cal-check` runs the trim bench at tt on 30 mismatch samples and lets
+benches/cal_pick.py take three samples from its table: the largest positive and the largest
+negative untrimmed offset, and the sample whose DC residual at the chosen code lies nearest
+half a step. The check (`signoff sim signoff/alkor.toml cal_check --corner tt --samples
+30`) then runs the DC search of all 30 samples at 27 C, and on the three picked samples
+512-clock conversions with cal high at the chosen code and its two neighbours, and one
+conversion at the chosen code with the input shorted at its pins. Each corrected count is
+turned into an offset at the OTA input (gain 1 with cal high, 2 in conversion). The OTA is
+the first instance of every deck, and the check compares the drawn width, length, threshold
+shift and mobility factor of every OTA transistor between the DC deck and each conversion;
+all three samples drew the same OTA in every deck (draw_shared = 1).
+
+The run on commit eb35b10 picked these samples:
 
 .. list-table::
    :header-rows: 1
 
-   * - Code
+   * - Sample
+     - Why
+     - Untrimmed offset
+     - DC code
+     - DC residual
+     - Step
+   * - 21
+     - largest positive offset
+     - +1.372 mV
+     - 01110
+     - -0.183 mV
+     - 0.718 mV
+   * - 22
+     - largest negative offset
+     - -0.647 mV
+     - 10001
+     - +0.053 mV
+     - 0.711 mV
+   * - 23
+     - residual nearest half a step
+     - +0.406 mV
+     - 01111
+     - -0.358 mV
+     - 0.742 mV
+
+Offsets at the OTA input, from the DC deck and from the corrected counts with cal high:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Code
      - DC offset
      - Cal high, corrected count
-   * - 01110
-     - -0.371 mV
-     - -1.724 mV
-   * - 01111
-     - +0.360 mV
-     - -0.871 mV
-   * - 10000
-     - +1.075 mV
-     - -0.273 mV
+   * - 21
+     - 01101
+     - -0.913 mV
+     - -0.934 mV
+   * - 21
+     - 01110
+     - -0.183 mV
+     - -0.170 mV
+   * - 21
+     - 01111
+     - +0.530 mV
+     - +0.544 mV
+   * - 22
+     - 10000
+     - -0.647 mV
+     - -0.636 mV
+   * - 22
+     - 10001
+     - +0.053 mV
+     - +0.065 mV
+   * - 22
+     - 10010
+     - +0.800 mV
+     - +0.826 mV
+   * - 23
+     - 01110
+     - -1.068 mV
+     - -1.132 mV
+   * - 23
+     - 01111
+     - -0.358 mV
+     - -0.369 mV
+   * - 23
+     - 10000
+     - +0.406 mV
+     - +0.397 mV
 
-In conversion at 01111 the loop reads -0.995 mV. The count therefore sees about 1.2 mV
-more negative offset than the OTA's DC offset on this sample, in calibration and in
-conversion alike, and the nearest code on transistors is 10000, not 01111 or 01110. **The
-check fails**: the search on transistors would choose 10000 where the DC trim bench
-chooses 01111. With 10000 the conversion offset would be about -0.3 mV at the OTA input,
-while the DC residual that the specification judges would be +1.075 mV, still inside its
-2 mV. The source of the extra offset is not found yet, and the check stands as a miss in
-signoff/pending. At the typical corner without mismatch, the model bench's +0.6 V
-conversion, whose model takes the DC offset, agrees with the transistors within 0.013
-counts of 128, so the difference comes with mismatch.
+The two columns differ by at most 0.064 mV, a tenth of a trim step, and on every sample the
+corrected counts choose the code that the DC search chooses (code_transistors equals
+code_dc, agree = 1). Sample 23 lies within a tenth of a step of the half-step point
+(half_step_tie = 1), so either neighbour would have been allowed there; the counts still
+chose 01111. The conversions at the chosen code with the input shorted read -0.169 mV,
++0.062 mV and -0.431 mV at the OTA input on samples 21, 22 and 23, within 0.074 mV of
+their DC residuals. **The check passes** on all three samples.
 
-The first run, with the DC searches of all 30 samples and the three cal-high conversions
-of sample 24, took 6.9 minutes of wall time and 19.1 minutes of CPU (user). The second,
-which added the conversion at 01111 and gave the table above, took about 9 minutes of wall
-time, and its CPU time was not recorded.
-After these runs the check's script was changed to start its decks through the model
-bench's helpers. Its DC part was run again on all 30 samples, and on each it gave the code
-and the residual that the trim bench gives in the whole run of 6d0de3a (within 0.1 uV),
-and on sample 24 the code and residual above; the transients were not run again.
+The run took 28.8 minutes of wall time and 125.7 minutes of CPU (user and system, under
+`/usr/bin/time`), on a machine shared with a whole run of `signoff/alkor.toml`, so the
+wall time is longer than alone. Almost all of the CPU went into the twelve 512-clock
+conversions.
+
+An earlier check took the DC table from a deck with the bias first and the conversions from
+one with the clock buffer, bias and resistor network first, so it compared two different
+OTAs of one sample and read 1.2 mV of loop offset on sample 24 that was the difference of
+the two draws (design notes, Loop offset beyond the OTA's on a mismatch sample).

@@ -72,25 +72,26 @@ higher code raises the count.
 ## Results
 
 The figures below come from one whole run of `signoff run signoff/alkor.toml` on commit
-6d0de3a, which ended SIGNOFF PASS (logs in `build/signoff/alkor`). In every bench that
-contains alkor_ota, it is simulated from its extracted layout (layout/merge_fingers.py
-joins the fingers of each transistor, and every wiring capacitance is kept). Every other block (input and DAC resistors, integrating
-capacitors, comparator, flip-flop and DAC drivers, bias, clock buffers) is simulated from
-its schematic. `signoff` labels every row "met on the schematic", because only alkor_ota
-has a layout. Margins are to the nearer limit at the worst corner. The rows are the
-specification's.
+eb35b10, which ended SIGNOFF PASS (logs in `build/signoff/alkor`). In every bench that
+contains them, the OTA core, the integrator's resistor network with its capacitors, and the
+comparator are simulated from their extracted layouts (layout/merge_fingers.py joins the
+fingers of each transistor, and every wiring capacitance and the resistors' body
+capacitance are kept). The DAC drivers with the flip-flop, the bias and the clock and bit
+buffers are simulated from their schematics, since they are not drawn yet; for that reason
+`signoff` labels every simulated row "met on the schematic". Margins are to the nearer
+limit at the worst corner. The rows are the specification's.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
 | 128-cycle count error at -0.6, 0, +0.6 V | within +-2 counts | +0.67, 0, +0.33 | -0.33, 0, +0.33 | +0.67, 0, +0.33 | 1.33 counts | conv |
-| Supply current, vdd and vref, converting | at most 200 uA | 61.9 uA | | | 138 uA | conv |
+| Supply current, vdd and vref, converting | at most 200 uA | 62.0 uA | | | 138 uA | conv |
 | OTA DC gain | at least 55 dB | 61.2 dB | 62.9 dB | 59.9 dB | 4.9 dB | ota_ac |
-| Differential loop phase margin | at least 55 deg | 73.3 deg | 75.4 deg | 70.6 deg | 15.6 deg | stb |
-| CMFB loop phase margin | at least 55 deg | 86.0 deg | 88.5 deg | 81.8 deg | 26.8 deg | stb |
+| Differential loop phase margin | at least 55 deg | 73.3 deg | 75.5 deg | 70.6 deg | 15.6 deg | stb |
+| CMFB loop phase margin | at least 55 deg | 85.9 deg | 88.5 deg | 81.6 deg | 26.6 deg | stb |
 | Bias settled after the supply reaches 1.08 V | at most 10 us | -41.0 us | -43.4 us | -38.2 us | 48 us | startup |
-| Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.54 mV | 0.69 mV | 1.31 mV | trim |
-| Offset before trim, 30 samples, worst | reported | 1.08 mV | 1.09 mV | 1.20 mV | | trim |
-| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.115 LSB | 0.162 LSB | 0.145 LSB | 1.34 LSB | model |
+| Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.33 mV | 0.54 mV | 1.46 mV | trim |
+| Offset before trim, 30 samples, worst | reported | 1.37 mV | 1.24 mV | 1.59 mV | | trim |
+| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.111 LSB | 0.164 LSB | 0.135 LSB | 1.34 LSB | model |
 | DNL at 10 bits, 4096 levels, from the model (stretch) | at most 0.5 LSB | 0.179 LSB | 0.180 LSB | 0.178 LSB | 0.32 LSB | model |
 | Model against transistors, 128-cycle count at +0.6 V | within +-1 count | 0 | 0 | 0 | 1 count | model |
 | Controller bench around the model, failed checks | 0 | 0 | | | | controller |
@@ -103,20 +104,20 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
-| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.055 LSB | 0.037 LSB | 0.109 LSB | 0.39 LSB | lin |
+| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.054 LSB | 0.037 LSB | 0.109 LSB | 0.39 LSB | lin |
 | Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.11, +0.05, -0.01 | +0.09, +0.04, -0.01 | +0.16, +0.07, -0.03 | 0.84 counts | conv |
-| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.115 LSB | | | 1.38 LSB | model_inl |
-| Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 0.96 mV | 0.89 mV | 1.06 mV | 0.94 mV | trim |
-| Trim step at the OTA input, 30 samples | | 0.69 to 0.75 mV | 0.51 to 0.57 mV | 0.92 to 0.98 mV | | trim |
-| Comparator decision at 1 mV overdrive | at most 50 ns | 0.79 ns | 2.20 ns | 0.51 ns | 47.8 ns | comp |
+| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.111 LSB | | | 1.39 LSB | model_inl |
+| Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 0.89 mV | 1.21 mV | 0.93 mV | 0.79 mV | trim |
+| Trim step at the OTA input, 30 samples | | 0.69 to 0.74 mV | 0.50 to 0.56 mV | 0.92 to 0.97 mV | | trim |
+| Comparator decision at 1 mV overdrive | at most 50 ns | 1.19 ns | 3.65 ns | 0.74 ns | 46.3 ns | comp |
 | Comparator sign and DAC levels | pass | pass | pass | pass | | comp |
 | Trim direction (code 31 raises the count) | pass | pass | pass | pass | | trimdir |
-| Calibration leakage as offset, full-scale input | at most 100 uV | 0.004 uV | 0.005 uV | 0.008 uV | 99.99 uV | calleak |
+| Calibration leakage as offset, full-scale input | at most 100 uV | 0.001 uV | 0.009 uV | 0.007 uV | 99.99 uV | calleak |
 | Input common mode of the gain bench | 0.44 to 0.46 V | 0.457 V | 0.457 V | 0.456 V | 2.6 mV | ota_ac |
-| LU.b and wide-metal spacing violations on the drawn OTA | 0 | 0 | | | | rules |
+| LU.b and wide-metal spacing violations on the three drawn blocks | 0 | 0 | | | | rules |
 
 The lin bench also prints the peak separation of the virtual grounds (14, 11 and 19 mV at
-tt, slow and fast) and their peak common-mode excursion (11, 7 and 9 mV). The slow corner
+tt, slow and fast) and their peak common-mode excursion (11, 7 and 8 mV). The slow corner
 is ss, 1.08 V, -40 C with wcs passives and the fast corner ff, 1.32 V, 105 C with bcs
 passives. The crossing corners between them (cold and hot at each supply, passives against
 transistors) and a 1024-clock conversion at slow and -0.6 V are in Crossing corners, in
@@ -163,10 +164,11 @@ spoils is the extracted one.
 
 Checks too long for CI are in Checks outside CI (`doc/outside_ci.rst`). The model agrees
 with corrected 1024-clock transistor conversions at five levels at the slow corner within
-0.10 counts. The check of the search's last decisions on transistors misses: on the tt
-mismatch sample with the largest untrimmed offset, the loop reads about 1.2 mV more
-negative offset than the OTA's DC offset, so a count-based search would choose code 10000
-where the DC trim bench chooses 01111. It stands in `signoff/pending`.
+0.10 counts (a run on 6d0de3a with only the OTA extracted). The check of the search's last
+decisions on transistors, on three mismatch samples at tt picked from the trim bench's
+table with the OTA, the resistor network and the comparator extracted, passes on commit
+eb35b10: on each sample the corrected counts with cal high choose the code that the DC
+search chooses, and the two agree within 0.064 mV at the OTA input at every code checked.
 
 ## Use
 
@@ -221,14 +223,19 @@ their reason and parts of the specification that are not built yet.
 
 ## CPU time
 
-One conversion bench run (alkor_top with the controller in d_cosim and the extracted OTA,
-82.5 us of transient from a settled operating point) took 202 s of CPU on one thread at tt
-and 0 V, measured on the deck of the build before the controller's start clock was added,
-rerun alone under `/usr/bin/time`. The model bench's conversion is the same deck at
-+0.6 V, and its 4096-level DNL sweep takes about 2.5 minutes of CPU a corner in Icarus.
-The whole runs of `signoff run signoff/alkor.toml` and `signoff/alkor_ota.toml` on commit
-6d0de3a took 12.2 minutes of wall time and 70 minutes of CPU on 8 cores. One whole run of
-`signoff/alkor.toml` on an earlier working tree of the same parts, held to 2 cores with
-taskset, took about 37 minutes of wall time.
+One conversion bench run (alkor_top with the controller in d_cosim, 82.5 us of transient
+from a settled operating point) at tt and 0 V, taken from the whole run of eb35b10 and
+rerun alone under `/usr/bin/time`, took 314 s of CPU on one thread with the OTA, the
+resistor network and the comparator extracted, and 302 s with the network and the
+comparator from their schematics, so drawing those two blocks costs the loop benches about
+4%. The model bench's conversion is the same deck at +0.6 V, and its 4096-level DNL sweep
+takes about 2.5 minutes of CPU a corner in Icarus. The whole run of
+`signoff run signoff/alkor.toml` on eb35b10 took 35.5 minutes of wall time and 118.8
+minutes of CPU (user and system, under `/usr/bin/time`) on 8 cores, while the calibration
+check of Checks outside CI ran beside it on the same cores, so both figures are higher than
+the run alone would give. The three block configurations took 52.7, 38 and 21 s of wall
+time and 91, 62 and 41 s of CPU on commit 8c6d630. The project's tests take 3.0 minutes
+of wall time and CPU. One whole run of `signoff/alkor.toml` on an earlier working tree,
+with only the OTA drawn, held to 2 cores with taskset, took about 37 minutes of wall time.
 `.ci/run` on a fresh clone of commit ee19c8e took 961 s of wall time and 85.5 minutes of
 CPU (user and system) on 8 cores, with both configurations ending SIGNOFF PASS.
