@@ -804,8 +804,12 @@ def document(run, lines, curves, commit, changed, dirty, when):
         if source == "schematic":
             sentences.append("In the benches %s every block is simulated from its schematic." % words(benches))
         else:
-            sentences.append("In the benches %s the %s are simulated from their extracted layouts, and every "
-                             "other block from its schematic." % (words(benches), source[len("extracted "):]))
+            drawn = source[len("extracted "):]
+            one = " and " not in drawn and "," not in drawn
+            sentences.append("In the benches %s the %s %s simulated from %s extracted %s, and every "
+                             "other block from its schematic." % (words(benches), drawn, "is" if one else "are",
+                                                                  "its" if one else "their",
+                                                                  "layout" if one else "layouts"))
     text = " ".join(sentences)
     text += (" The model rows come from the real-number model, whose parameters are taken from block "
              "simulations at the same corner with the blocks that the model bench lists. The controller rows "
