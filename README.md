@@ -237,5 +237,7 @@ the run alone would give. The three block configurations took 52.7, 38 and 21 s 
 time and 91, 62 and 41 s of CPU on commit 8c6d630. The project's tests take 3.0 minutes
 of wall time and CPU. One whole run of `signoff/alkor.toml` on an earlier working tree,
 with only the OTA drawn, held to 2 cores with taskset, took about 37 minutes of wall time.
-`.ci/run` on a fresh clone of commit ee19c8e took 961 s of wall time and 85.5 minutes of
-CPU (user and system) on 8 cores, with both configurations ending SIGNOFF PASS.
+`.ci/run` on a fresh clone of commit 885c8c0, with an empty HOME, took 1442 s of wall time
+and 127.0 minutes of CPU (user and system) on 8 cores, with every configuration ending
+SIGNOFF PASS, against an aim of about 150 CPU minutes so that a 2-core machine stays inside
+CI's 120 minutes.
