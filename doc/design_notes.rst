@@ -580,3 +580,67 @@ their common mode moves by at most 4 mV at the clock edges. dacp and dacn reach 
 vref with 27 mV of overshoot at their edges, switch 0.31 to 0.41 ns after the falling
 clock, and their edges lie within -134 to +71 ps of each other. Nothing here was new or
 out of place, and no change followed.
+
+Bias outputs coupled to the supply step
+---------------------------------------
+
+The first drawing of alkor_bias read 9 to 14 % of disturbance on ibias_p at the slow corner
+after a 60 mV step on vdd in 1 ns, against 4.1 % for the schematic. The step drives a current
+through every capacitance from ibias_p to vdd or pg, and at slow 1 fF to vdd is about 1.9 %
+of the current. The long ibias_p tracks over the well carried 3.8 fF to vdd. M5 now has one
+shared drain column with the port on it, in metal1 alone, which leaves 0.07 fF to vdd and
+0.43 fF to pg. Capacitance from pg to quiet nodes moves the figure both ways: it lowers the
+spike at the edge but raises the level that follows, because M5's gate then no longer follows
+vdd fully. The pg track is kept one pitch clear of the others, and an extra pg spine was
+taken out.
+
+Bias currents 4.5 % low as drawn
+--------------------------------
+
+With the mirror devices M3 and M4 interdigitated on 2 um fingers and M5 and M6 on the
+schematic's 4 um fingers, the extracted bias gave both output currents 4.5 % below the
+schematic (4.646 against 4.863 uA on ibias_p at tt), although LVS matched, because it compares
+total widths. The narrow-width shift of the threshold changed the mirror ratio. Every
+gate-pg finger is now 4 um wide, M4 and M3 one finger each about a shared source between
+dummies, and the extracted currents agree with the schematic within 0.3 % (4.863 and 5.130
+against 4.863 and 5.145 uA). M7 and M8 are drawn on 1 um fingers where the schematic draws
+2 um ones; the ratio holds because every finger of the pair has the same width.
+
+Start-up devices against the metal1 rules
+-----------------------------------------
+
+The kit generator's gate bars on the 0.15 um wide start-up PMOS M10 to M12 come within
+0.12 um of their source and drain pads (M1.b), and the pads are under the metal1 minimum
+area. These three devices are drawn without gate bars, with one poly contact at the middle
+of each 50 um gate, and their pads are grown. Unjoined resistor heads were grown to the
+metal2 minimum area for the same reason, and a short nb spine on metal4 was replaced by a
+join in metal3.
+
+DAC driver bodies on vref
+-------------------------
+
+The first drawing of alkor_dac placed the driver PMOS M13P and M14P in the vdd well, but
+their bodies are on vref in the schematic, and LVS found it. Each driver now sits in a well
+of its own on vref, 0.62 um from the vdd well, with its ties on the vref risers. Gate risers
+shorter than 0.72 um broke the metal2 minimum area and now run on past their tracks.
+
+DAC edge skew over the schematic's
+----------------------------------
+
+The drawn flip-flop and drivers skew the dacp and dacn edges by more than the schematic. The
+skew follows the delay of the small clock inverter M1 from clkb to clkd, because an edge that
+must pass the slave's PMOS pass gates waits for clkd, while the other needs only clkb. The
+schematic estimated 2 to 3 fF on clkb, clkd, slave, slaveb and the predriver nets, and the
+extraction gives 7.5 to 12.5 fF on each. Three drawings gave 550, 387 and 365 ps at the slow
+corner. The first had the NMOS and PMOS clock tracks side by side, with 5.0 fF between clkb
+and clkd, which switch in opposite directions. The second reordered the channel so that they
+never sit together, and the third spaced the tracks 1 um apart. The row's limit is the
+schematic's worst figure with its estimated wire loads (302 ps at slow, so 303 ps), so that
+the drawing adds none. The drawn block meets it at tt and fast (235 and 159 ps) and misses
+it at slow (365 ps), and the row stands in signoff/pending. In both decisions the rising end
+is the late one, so the skew mostly delays the DAC pulse as a whole. It also leaves both ends
+low together for a moment, a common-mode dip at the virtual grounds. A pure differential skew
+t moves a charge of (vref/2)/R x t. With 800 kohm per end at tt, that is 0.56 uA, so 0.01 of
+a count (0.56 pC) needs about 10 ns, far beyond either figure. Meeting the row needs a denser
+placement of the clocked devices with local clock wiring, or a stronger clock inverter in
+the schematic.

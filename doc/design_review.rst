@@ -334,3 +334,64 @@ CI, and the plan of the next step was checked against them. The cases below held
        per decision, each from its extraction.
      - rnet_vg_imbalance, rnet_dac_charge, rnet_cal_charge (alkor_rnet configuration) and
        comp_kick (alkor_comp configuration) at every corner
+
+Review of the plan for the remaining blocks
+-------------------------------------------
+
+The plan that draws the rest of the core was read against the signed-off build, its CI
+times and the kit's resistor layers, before the resistor network and the comparator were
+drawn and again before the DAC drivers and the bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 29
+     - Four blocks drawn with DRC and LVS clean, the calibration check on three samples and
+       a fresh CI run of about 30 minutes are too much work to verify in one step.
+     - medium
+     - The resistor network and the comparator were drawn first, with the calibration
+       check. The DAC drivers and the bias followed, and the assembled macro comes after
+       them.
+     - the order of the work; each step ended with a green CI run on a fresh clone
+   * - 30
+     - layout/resistor_implants.py added nSD over every resistor body, so the bias's rppd
+       would read as rhigh in LVS and in the extraction.
+     - medium
+     - nSD goes on rhigh bodies only and EXTBlock on both kinds, told apart by the cell
+       names of the kit's generators. A resistor of neither kind stops the script.
+     - LVS of the drawn bias (alkor_bias configuration); tests/test_resistor_implants.py
+   * - 31
+     - Two more drawn blocks, a five-block macro with DRC, LVS, an abstract and a row of
+       its own, and about 75 minutes of runs that must follow one another do not fit one
+       step.
+     - high
+     - The DAC drivers and the bias are drawn together. The macro, its abstract and its
+       row come after them.
+     - the order of the work
+   * - 32
+     - 200 CPU minutes on 8 cores would not keep CI inside its 120 minutes on a 2-core
+       machine. 37 minutes of wall time per 70 CPU minutes held to 2 cores gives 87 to 103
+       minutes for 165 to 195 CPU minutes, plus about 8 minutes of set-up.
+     - medium
+     - CI is kept within about 150 CPU minutes on 8 cores, the fingers of every extracted
+       block are merged, and once every block is extracted one run of .ci/run held to 2
+       cores is recorded.
+     - .ci/run prints its wall and CPU time; both runs are in the README
+   * - 33
+     - The bias's drawing can spoil neither its start-up (48 us of margin, 0.5 pF already
+       on its nodes) nor its currents (the extraction adds capacitance only, and LVS holds
+       the sizes), so neither would make a row of the drawn block.
+     - medium
+     - The bias is judged on the disturbance of ibias_p, ibias_n and vcm after a fast step
+       on vdd, against the schematic's, which its wiring capacitance can move. The currents
+       proved movable all the same: LVS holds total widths and not finger widths, and a
+       first drawing on narrower mirror fingers gave both currents 4.5 % low (design notes,
+       Bias currents 4.5 % low as drawn). The mirror fingers now have the schematic's width.
+     - bias_step_ibias_p, bias_step_ibias_n and bias_step_vcm (alkor_bias configuration) at
+       every corner

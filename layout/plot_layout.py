@@ -3,6 +3,9 @@ import sys
 
 import pya
 
+# metal1 drawing, which the kit's layer properties show in a solid colour
+CAPTION = (8, 0)
+
 # run as: klayout -zz -r layout/plot_layout.py -rd gds=A.gds[,B.gds...] -rd png=PNG [-rd width=PIXELS]
 # several layouts are placed left to right, bottoms aligned, in the order given
 gds = globals().get("gds")
@@ -20,7 +23,7 @@ if not os.path.isfile(tech):
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell("blocks")
-x = 0
+cells = []
 for path in gds.split(","):
     if not os.path.isfile(path):
         print("plot_layout: no layout at %s" % path, file=sys.stderr)
@@ -33,11 +36,28 @@ for path in gds.split(","):
         sys.exit(2)
     cell = layout.create_cell(tops[0].name)
     cell.copy_tree(tops[0])
+    cells.append(cell)
+
+# name and area under each block, drawn as shapes because the picture hides text; a block
+# narrower than its caption gets the caption's width
+size = max(cell.bbox().height() for cell in cells) * layout.dbu / 14.0
+generator = pya.TextGenerator.default_generator()
+caption_layer = layout.layer(*CAPTION)
+gap = int(max(10, size) / layout.dbu)
+x = 0
+for cell in cells:
     box = cell.bbox()
+    width_um = box.width() * layout.dbu
+    height_um = box.height() * layout.dbu
+    lines = [generator.text(text, layout.dbu, size) for text in
+             (cell.name, "%.0f um2" % (width_um * height_um))]
     top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(x - box.left, -box.bottom)))
-    print("plot_layout: %s at x = %.1f um, %.1f by %.1f um" % (tops[0].name, x * layout.dbu,
-          box.width() * layout.dbu, box.height() * layout.dbu))
-    x += box.width() + int(10 / layout.dbu)
+    for line, glyphs in enumerate(lines):
+        shift = pya.Trans(x, int(-(line + 1.4) * 1.3 * size / layout.dbu))
+        top.shapes(caption_layer).insert(glyphs.transformed(shift))
+    print("plot_layout: %s at x = %.1f um, %.1f by %.1f um" % (cell.name, x * layout.dbu,
+          width_um, height_um))
+    x += max([box.width()] + [glyphs.bbox().width() for glyphs in lines]) + gap
 
 view = pya.LayoutView()
 view.show_layout(layout, False)

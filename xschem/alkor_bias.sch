@@ -142,29 +142,3 @@ C {sg13g2_pr/cap_cmim.sym} 1900 600 0 0 {name=C4 model=cap_cmim w=18.2e-6 l=18.2
 C {lab_pin.sym} 1900 570 0 1 {name=l85 lab=vcm}
 C {lab_pin.sym} 1900 630 0 1 {name=l86 lab=vss}
 T {split to both rails so that vcm follows vdd/2 on a ramp} 1700 660 0 0 0.2 0.2 {}
-T {wire loads} 0 960 0 0 0.3 0.3 {}
-C {capa.sym} 0 1100 0 0 {name=C5 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1070 0 1 {name=l87 lab=nb}
-C {lab_pin.sym} 0 1130 0 1 {name=l88 lab=vss}
-C {capa.sym} 150 1100 0 0 {name=C6 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 150 1070 0 1 {name=l89 lab=pg}
-C {lab_pin.sym} 150 1130 0 1 {name=l90 lab=vss}
-C {capa.sym} 300 1100 0 0 {name=C7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 1070 0 1 {name=l91 lab=nr}
-C {lab_pin.sym} 300 1130 0 1 {name=l92 lab=vss}
-C {capa.sym} 450 1100 0 0 {name=C8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 450 1070 0 1 {name=l93 lab=x}
-C {lab_pin.sym} 450 1130 0 1 {name=l94 lab=vss}
-C {capa.sym} 600 1100 0 0 {name=C9 m=1 value=3f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1070 0 1 {name=l95 lab=nd}
-C {lab_pin.sym} 600 1130 0 1 {name=l96 lab=vss}
-C {capa.sym} 750 1100 0 0 {name=C10 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 750 1070 0 1 {name=l97 lab=ibias_p}
-C {lab_pin.sym} 750 1130 0 1 {name=l98 lab=vss}
-C {capa.sym} 900 1100 0 0 {name=C11 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 1070 0 1 {name=l99 lab=ibias_n}
-C {lab_pin.sym} 900 1130 0 1 {name=l100 lab=vss}
-C {capa.sym} 1050 1100 0 0 {name=C12 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 1050 1070 0 1 {name=l101 lab=vcm}
-C {lab_pin.sym} 1050 1130 0 1 {name=l102 lab=vss}
-T {20 fF on the lines to the OTA} 750 1160 0 0 0.2 0.2 {}

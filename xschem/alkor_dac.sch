@@ -19,7 +19,7 @@ C {lab_pin.sym} -380 -30 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -420 0 0 0 {name=l2 lab=clk}
 C {lab_pin.sym} -380 30 0 1 {name=l3 lab=clkb}
 C {lab_pin.sym} -380 0 0 1 {name=l4 lab=vdd}
-T {clock inverters 0.6u/0.3u, a few fF of local load, sharp local edges} -310 -20 0 0 0.2 0.2 {}
+T {clock inverters 0.6u/0.3u, about 10 fF on clkb and clkd as drawn} -310 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} -400 120 0 0 {name=M0N l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} -380 90 0 1 {name=l5 lab=clkb}
 C {lab_pin.sym} -420 120 0 0 {name=l6 lab=clk}
@@ -217,7 +217,7 @@ C {lab_pin.sym} 1820 -30 0 1 {name=l153 lab=vref}
 C {lab_pin.sym} 1780 0 0 0 {name=l154 lab=drivep}
 C {lab_pin.sym} 1820 30 0 1 {name=l155 lab=dacp}
 C {lab_pin.sym} 1820 0 0 1 {name=l156 lab=vref}
-T {drivers 4u/16u, 150 to 230 ohm on either level against 400 kohm} 1890 -20 0 0 0.2 0.2 {}
+T {drivers 4u/16u, 150 to 230 ohm on either level against 800 kohm} 1890 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1800 120 0 0 {name=M13N l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 90 0 1 {name=l157 lab=dacp}
 C {lab_pin.sym} 1780 120 0 0 {name=l158 lab=drivep}
@@ -233,65 +233,4 @@ C {lab_pin.sym} 1820 390 0 1 {name=l165 lab=dacn}
 C {lab_pin.sym} 1780 420 0 0 {name=l166 lab=driven}
 C {lab_pin.sym} 1820 450 0 1 {name=l167 lab=vss}
 C {lab_pin.sym} 1820 420 0 1 {name=l168 lab=vss}
-C {capa.sym} -800 1000 0 0 {name=C1 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -800 970 0 0 {name=l169 lab=clkb}
-C {lab_pin.sym} -800 1030 0 0 {name=l170 lab=vss}
-C {capa.sym} -700 1000 0 0 {name=C2 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} -700 970 0 0 {name=l171 lab=clkd}
-C {lab_pin.sym} -700 1030 0 0 {name=l172 lab=vss}
-C {capa.sym} -600 1000 0 0 {name=C3 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -600 970 0 0 {name=l173 lab=master}
-C {lab_pin.sym} -600 1030 0 0 {name=l174 lab=vss}
-C {capa.sym} -500 1000 0 0 {name=C4 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -500 970 0 0 {name=l175 lab=masterb}
-C {lab_pin.sym} -500 1030 0 0 {name=l176 lab=vss}
-C {capa.sym} -400 1000 0 0 {name=C5 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -400 970 0 0 {name=l177 lab=transfer}
-C {lab_pin.sym} -400 1030 0 0 {name=l178 lab=vss}
-C {capa.sym} -300 1000 0 0 {name=C6 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -300 970 0 0 {name=l179 lab=transferb}
-C {lab_pin.sym} -300 1030 0 0 {name=l180 lab=vss}
-C {capa.sym} -200 1000 0 0 {name=C7 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -200 970 0 0 {name=l181 lab=slave}
-C {lab_pin.sym} -200 1030 0 0 {name=l182 lab=vss}
-C {capa.sym} -100 1000 0 0 {name=C8 m=1 value=2f footprint=1206 device="wire load"}
-C {lab_pin.sym} -100 970 0 0 {name=l183 lab=slaveb}
-C {lab_pin.sym} -100 1030 0 0 {name=l184 lab=vss}
-C {capa.sym} 0 1000 0 0 {name=C9 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 0 970 0 0 {name=l185 lab=drivep}
-C {lab_pin.sym} 0 1030 0 0 {name=l186 lab=vss}
-C {capa.sym} 100 1000 0 0 {name=C10 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 100 970 0 0 {name=l187 lab=driven}
-C {lab_pin.sym} 100 1030 0 0 {name=l188 lab=vss}
-C {capa.sym} 200 1000 0 0 {name=C11 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 200 970 0 0 {name=l189 lab=holdm1p}
-C {lab_pin.sym} 200 1030 0 0 {name=l190 lab=vss}
-C {capa.sym} 300 1000 0 0 {name=C12 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 300 970 0 0 {name=l191 lab=holdm1n}
-C {lab_pin.sym} 300 1030 0 0 {name=l192 lab=vss}
-C {capa.sym} 400 1000 0 0 {name=C13 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 400 970 0 0 {name=l193 lab=holdm2p}
-C {lab_pin.sym} 400 1030 0 0 {name=l194 lab=vss}
-C {capa.sym} 500 1000 0 0 {name=C14 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 500 970 0 0 {name=l195 lab=holdm2n}
-C {lab_pin.sym} 500 1030 0 0 {name=l196 lab=vss}
-C {capa.sym} 600 1000 0 0 {name=C15 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 600 970 0 0 {name=l197 lab=holds1p}
-C {lab_pin.sym} 600 1030 0 0 {name=l198 lab=vss}
-C {capa.sym} 700 1000 0 0 {name=C16 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 700 970 0 0 {name=l199 lab=holds1n}
-C {lab_pin.sym} 700 1030 0 0 {name=l200 lab=vss}
-C {capa.sym} 800 1000 0 0 {name=C17 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 800 970 0 0 {name=l201 lab=holds2p}
-C {lab_pin.sym} 800 1030 0 0 {name=l202 lab=vss}
-C {capa.sym} 900 1000 0 0 {name=C18 m=1 value=0.5f footprint=1206 device="wire load"}
-C {lab_pin.sym} 900 970 0 0 {name=l203 lab=holds2n}
-C {lab_pin.sym} 900 1030 0 0 {name=l204 lab=vss}
-C {capa.sym} 1000 1000 0 0 {name=C19 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1000 970 0 0 {name=l205 lab=dacp}
-C {lab_pin.sym} 1000 1030 0 0 {name=l206 lab=vss}
-C {capa.sym} 1100 1000 0 0 {name=C20 m=1 value=3f footprint=1206 device="wire load"}
-C {lab_pin.sym} 1100 970 0 0 {name=l207 lab=dacn}
-C {lab_pin.sym} 1100 1030 0 0 {name=l208 lab=vss}
-T {wire loads, estimated until the layout exists} -800 1080 0 0 0.2 0.2 {}
 T {typed out by xschem/generate/alkor_dac.py, change it there and run it again} -800 -460 0 0 0.2 0.2 {}

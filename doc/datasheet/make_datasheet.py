@@ -931,8 +931,9 @@ def draw_curves(run, figures, output):
          "(conv bench, %s)." % (WAVEFORM_CLOCKS, WAVEFORM_VIND, run.netlist("conv"))),
         ("Layout of the drawn blocks", os.path.relpath(layout, here),
          "From left to right, alkor_ota (the folded-cascode OTA, its CMFB and the trim), alkor_rnet (the "
-         "input and DAC resistors, their switches and the integrating capacitors) and alkor_comp (the "
-         "StrongARM comparator and its latch), as drawn, to one scale."),
+         "input and DAC resistors, their switches and the integrating capacitors), alkor_comp (the "
+         "StrongARM comparator and its latch), alkor_dac (the flip-flop and the DAC drivers) and alkor_bias "
+         "(the beta-multiplier bias and the vcm divider), as drawn, to one scale, each with its area."),
     ]
 
 

@@ -3,13 +3,6 @@ from schgen import Sheet, save
 PORTS = [("ipin", "d"), ("ipin", "db"), ("ipin", "clk"), ("opin", "bit"), ("opin", "dacp"), ("opin", "dacn"),
          ("iopin", "vref"), ("iopin", "vdd"), ("iopin", "vss")]
 
-WIRE_LOADS = [("clkb", "2f"), ("clkd", "3f"), ("master", "2f"), ("masterb", "2f"),
-              ("transfer", "2f"), ("transferb", "2f"), ("slave", "2f"), ("slaveb", "2f"),
-              ("drivep", "3f"), ("driven", "3f"),
-              ("holdm1p", "0.5f"), ("holdm1n", "0.5f"), ("holdm2p", "0.5f"), ("holdm2n", "0.5f"),
-              ("holds1p", "0.5f"), ("holds1n", "0.5f"), ("holds2p", "0.5f"), ("holds2n", "0.5f"),
-              ("dacp", "3f"), ("dacn", "3f")]
-
 
 def inverter(sheet, name, x, y, a, z, wn, wp, supply="vdd", note=None):
     sheet.mos("p", name + "P", x, y, wp, "0.13u", z, a, supply, supply, note=note)
@@ -36,7 +29,7 @@ def build():
     sheet.text(-800, -400, "falling-edge flip-flop and DAC drivers")
 
     # local clock
-    inverter(sheet, "M0", -400, 0, "clk", "clkb", "0.3u", "0.6u", note="clock inverters 0.6u/0.3u, a few fF of local load, sharp local edges")
+    inverter(sheet, "M0", -400, 0, "clk", "clkb", "0.3u", "0.6u", note="clock inverters 0.6u/0.3u, about 10 fF on clkb and clkd as drawn")
     inverter(sheet, "M1", -400, 300, "clkb", "clkd", "0.3u", "0.6u")
 
     # master, open while clk is high
@@ -67,12 +60,9 @@ def build():
 
     # drivers from vref
     inverter(sheet, "M13", 1800, 0, "drivep", "dacp", "4u", "16u", supply="vref",
-             note="drivers 4u/16u, 150 to 230 ohm on either level against 400 kohm")
+             note="drivers 4u/16u, 150 to 230 ohm on either level against 800 kohm")
     inverter(sheet, "M14", 1800, 300, "driven", "dacn", "4u", "16u", supply="vref")
 
-    for index, (net, value) in enumerate(WIRE_LOADS):
-        sheet.cap(-800 + 100 * index, 1000, net, value)
-    sheet.text(-800, 1080, "wire loads, estimated until the layout exists")
     return sheet
 
 

@@ -20,22 +20,25 @@ All devices are sg13_lv transistors and the kit's rhigh, rppd and cap_cmim. Each
 DAC resistor is 800 kohm, four rhigh segments of 200 kohm in series, and each integrating
 capacitor is 6 pF, so RC is 4.8 us at tt. The leaf blocks are xschem schematics in
 `xschem/`, the modulator and the top level are SPICE in `spice/`, and the controller is
-SystemVerilog in `rtl/`. Three blocks are drawn, each by a Magic Tcl script in `layout/`:
-the OTA core (alkor_ota: OTA, CMFB and trim), the integrator's resistor network with its
-switches and capacitors (alkor_rnet) and the comparator (alkor_comp). Every loop bench
-simulates their extracted netlists, and the DAC drivers and the bias from their
-schematics. The real-number model of the modulator is `model/alkor_model.sv`, and the
-controller goes through the kit's stock OpenROAD flow by `flow/run.sh`. The datasheet
+SystemVerilog in `rtl/`. All five analog blocks are drawn, each by a Magic Tcl script in
+`layout/`: the OTA core (alkor_ota: OTA, CMFB and trim), the integrator's resistor network
+with its switches and capacitors (alkor_rnet), the comparator (alkor_comp), the flip-flop
+with the DAC drivers (alkor_dac) and the bias (alkor_bias). Every loop bench simulates
+their extracted netlists, and the kit's buffers and inverters from their cell netlists.
+The real-number model of the modulator is `model/alkor_model.sv`, and the controller goes
+through the kit's stock OpenROAD flow by `flow/run.sh`. The datasheet
 (`doc/datasheet.rst`), the design review, the design notes, the crossing corners and the
 checks run outside CI are in `doc/`.
 
-![Drawn blocks: alkor_ota, alkor_rnet and alkor_comp, left to right, to one scale](doc/alkor_layout.png)
+![Drawn blocks: alkor_ota, alkor_rnet, alkor_comp, alkor_dac and alkor_bias, left to right, to one scale, each with its area](doc/alkor_layout.png)
 
 | Drawn block | Matching | Area |
 |---|---|---|
 | alkor_ota | common-centroid input pair with dummies, interdigitated sinks and top sources, matched CMFB pairs, trim units about the centre with dummies | 13,758 um2 |
 | alkor_rnet | sixteen rhigh segments in one array in the order A C B D D B C A D B C A A C B D with a dummy at each end, switches mirrored between two mirrored capacitors, virtual grounds on TopMetal1 straps in the gap | 15,624 um2 |
 | alkor_comp | mirror-symmetric StrongARM, cross-quad input pair with dummies, gate tracks shielded on vss | 335 um2 |
+| alkor_dac | flip-flop and both driver paths mirror-symmetric about the clock inverters, nets swapped for their partners across the axis, clkb and clkd never side by side, drivers in wells of their own on a 1 um vref strap | 645 um2 |
+| alkor_bias | beta-multiplier NMOS with M1 between the halves of M2, PMOS mirrors on 4 um fingers between dummies, rppd between two dummies, vcm divider of twelve rhigh segments in one array with a dummy row at each end, decoupling capacitors beside their nodes | 9,723 um2 |
 
 ## Ports
 
@@ -71,27 +74,27 @@ higher code raises the count.
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/alkor.toml` on commit
-eb35b10, which ended SIGNOFF PASS (logs in `build/signoff/alkor`). In every bench that
-contains them, the OTA core, the integrator's resistor network with its capacitors, and the
-comparator are simulated from their extracted layouts (layout/merge_fingers.py joins the
-fingers of each transistor, and every wiring capacitance and the resistors' body
-capacitance are kept). The DAC drivers with the flip-flop, the bias and the clock and bit
-buffers are simulated from their schematics, since they are not drawn yet; for that reason
-`signoff` labels every simulated row "met on the schematic". Margins are to the nearer
-limit at the worst corner. The rows are the specification's.
+The figures below come from one whole run of `signoff run signoff/alkor.toml` on the
+working tree committed as RUNCOMMIT, which ended SIGNOFF PASS (logs in
+`build/signoff/alkor`). In every bench that contains them, all five analog blocks are
+simulated from their extracted layouts (layout/merge_fingers.py joins the fingers of each
+transistor, and every wiring capacitance and the resistors' body capacitance are kept).
+The kit's buffers and inverters (the clock and bit buffers, and the inverters behind the
+controller's outputs) are simulated from their cell netlists, and `signoff` labels every
+row of a bench that contains them "met on the schematic". Margins are to the nearer limit
+at the worst corner. The rows are the specification's.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
 | 128-cycle count error at -0.6, 0, +0.6 V | within +-2 counts | +0.67, 0, +0.33 | -0.33, 0, +0.33 | +0.67, 0, +0.33 | 1.33 counts | conv |
 | Supply current, vdd and vref, converting | at most 200 uA | 62.0 uA | | | 138 uA | conv |
-| OTA DC gain | at least 55 dB | 61.2 dB | 62.9 dB | 59.9 dB | 4.9 dB | ota_ac |
-| Differential loop phase margin | at least 55 deg | 73.3 deg | 75.5 deg | 70.6 deg | 15.6 deg | stb |
+| OTA DC gain | at least 55 dB | 61.2 dB | 62.8 dB | 59.9 dB | 4.9 dB | ota_ac |
+| Differential loop phase margin | at least 55 deg | 73.4 deg | 75.5 deg | 70.6 deg | 15.6 deg | stb |
 | CMFB loop phase margin | at least 55 deg | 85.9 deg | 88.5 deg | 81.6 deg | 26.6 deg | stb |
-| Bias settled after the supply reaches 1.08 V | at most 10 us | -41.0 us | -43.4 us | -38.2 us | 48 us | startup |
-| Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.33 mV | 0.54 mV | 1.46 mV | trim |
+| Bias settled after the supply reaches 1.08 V | at most 10 us | -41.0 us | -42.4 us | -38.3 us | 48 us | startup |
+| Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.35 mV | 0.56 mV | 1.44 mV | trim |
 | Offset before trim, 30 samples, worst | reported | 1.37 mV | 1.24 mV | 1.59 mV | | trim |
-| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.111 LSB | 0.164 LSB | 0.135 LSB | 1.34 LSB | model |
+| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.190 LSB | 0.195 LSB | 0.118 LSB | 1.30 LSB | model |
 | DNL at 10 bits, 4096 levels, from the model (stretch) | at most 0.5 LSB | 0.179 LSB | 0.180 LSB | 0.178 LSB | 0.32 LSB | model |
 | Model against transistors, 128-cycle count at +0.6 V | within +-1 count | 0 | 0 | 0 | 1 count | model |
 | Controller bench around the model, failed checks | 0 | 0 | | | | controller |
@@ -104,20 +107,23 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
-| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.054 LSB | 0.037 LSB | 0.109 LSB | 0.39 LSB | lin |
-| Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.11, +0.05, -0.01 | +0.09, +0.04, -0.01 | +0.16, +0.07, -0.03 | 0.84 counts | conv |
-| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.111 LSB | | | 1.39 LSB | model_inl |
-| Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 0.89 mV | 1.21 mV | 0.93 mV | 0.79 mV | trim |
-| Trim step at the OTA input, 30 samples | | 0.69 to 0.74 mV | 0.50 to 0.56 mV | 0.92 to 0.97 mV | | trim |
-| Comparator decision at 1 mV overdrive | at most 50 ns | 1.19 ns | 3.65 ns | 0.74 ns | 46.3 ns | comp |
+| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.036 LSB | 0.043 LSB | 0.096 LSB | 0.40 LSB | lin |
+| Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.11, +0.05, -0.01 | +0.09, +0.04, -0.02 | +0.16, +0.07, -0.03 | 0.84 counts | conv |
+| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.190 LSB | | | 1.31 LSB | model_inl |
+| Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 0.87 mV | 1.23 mV | 0.91 mV | 0.77 mV | trim |
+| Trim step at the OTA input, 30 samples | | 0.70 to 0.75 mV | 0.51 to 0.57 mV | 0.93 to 0.98 mV | | trim |
+| Comparator decision at 1 mV overdrive | at most 50 ns | 1.38 ns | 3.95 ns | 0.86 ns | 46.1 ns | comp |
 | Comparator sign and DAC levels | pass | pass | pass | pass | | comp |
 | Trim direction (code 31 raises the count) | pass | pass | pass | pass | | trimdir |
-| Calibration leakage as offset, full-scale input | at most 100 uV | 0.001 uV | 0.009 uV | 0.007 uV | 99.99 uV | calleak |
+| Calibration leakage as offset, full-scale input | at most 100 uV | 0.008 uV | 0.002 uV | 0.004 uV | 99.99 uV | calleak |
 | Input common mode of the gain bench | 0.44 to 0.46 V | 0.457 V | 0.457 V | 0.456 V | 2.6 mV | ota_ac |
-| LU.b and wide-metal spacing violations on the three drawn blocks | 0 | 0 | | | | rules |
+| LU.b and wide-metal spacing violations on the five drawn blocks | 0 | 0 | | | | rules |
 
-The lin bench also prints the peak separation of the virtual grounds (14, 11 and 19 mV at
-tt, slow and fast) and their peak common-mode excursion (11, 7 and 8 mV). The slow corner
+The model's INL includes a floor of about 0.2 LSB from the integrator state at the ends of
+each level's window, which the mean code does not count (design notes, DNL floor of the
+model sweep), so it moves by a few hundredths of an LSB between builds that change the block
+simulations; it read 0.111 to 0.164 LSB with three blocks drawn. The lin bench also prints the peak separation of the virtual grounds (14, 11 and 19 mV at
+tt, slow and fast) and their peak common-mode excursion (10, 7 and 8 mV). The slow corner
 is ss, 1.08 V, -40 C with wcs passives and the fast corner ff, 1.32 V, 105 C with bcs
 passives. The crossing corners between them (cold and hot at each supply, passives against
 transistors) and a 1024-clock conversion at slow and -0.6 V are in Crossing corners, in
@@ -128,8 +134,10 @@ devices, bcs passives, 1.08 V, 105 C), 2.1 dB above the limit, and that corner i
 Each drawn block has a configuration of its own, which judges it alone: zero DRC errors in
 the kit's deck, an LVS match, the extraction, and one row at every corner that its drawing
 can spoil, simulated on the kit's own extraction. The limits of alkor_ota come from the
-specification; those of alkor_rnet and alkor_comp are the project's own. Each ended
-SIGNOFF PASS on commit 8c6d630.
+specification, and those of the other four are the project's own. alkor_ota, alkor_rnet
+and alkor_comp ended SIGNOFF PASS on commit 8c6d630. alkor_bias ends SIGNOFF PASS, and
+alkor_dac ends SIGNOFF OPEN with its skew row in `signoff/pending`; their figures below are
+from the working tree that became commit DRAWNCOMMIT.
 
 | Block | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
@@ -139,16 +147,36 @@ SIGNOFF PASS on commit 8c6d630.
 | alkor_rnet | differential charge into the virtual grounds by capacitance at a DAC edge | at most 56 fC | 23.8 fC | 23.8 fC | 23.9 fC | coupling |
 | alkor_rnet | differential charge into the virtual grounds at a cal edge | at most 56 fC | 0.34 fC | 0.34 fC | 0.32 fC | coupling |
 | alkor_comp | differential kick that one decision leaves on the inputs, each on 6 pF through 1 Mohm, worse decision | at most 23.4 uV | 17.57 uV | 13.72 uV | 19.48 uV | kick |
+| alkor_dac | skew between the dacp and dacn crossings of vref/2 after the falling clock edge, worse decision | at most 303 ps | 235 ps | 365 ps, missed | 159 ps | skew |
+| alkor_bias | peak deviation of ibias_p within 5 us of a 60 mV step in 1 ns on vdd | at most 4.2 % | 2.80 % | 3.88 % | 2.04 % | bias_step |
+| alkor_bias | the same for ibias_n | at most 37.7 % | 10.12 % | 15.88 % | 6.61 % | bias_step |
+| alkor_bias | peak change of vcm after the same step | at most 30.1 mV | 29.99 mV | 29.95 mV | 30.00 mV | bias_step |
 
-The comparator's limit is the schematic's kick with its estimated wire loads at the fast
-corner (21.09, 16.89 and 23.32 uV at tt, slow and fast), so the drawn comparator kicks less
-than its schematic at every corner. The resistor network's 56 fC is a tenth of the 0.56 pC that a DAC
-path carries in a clock, so a tenth of a count. LVS matches 59 devices and 16 ports of alkor_ota, 30 devices and 11 ports of
-alkor_rnet and 23 devices and 7 ports of alkor_comp. The extraction adds 1085 fF of wiring
-capacitance to alkor_ota, 601 fF to alkor_rnet and 56.7 fF to alkor_comp. Areas are 13,758,
-15,624 and 335 um2. The planted layout faults crossed_pair_gate (an input pair gate on the
-wrong input, in `signoff/alkor_ota.toml`) and rnet_crossed_segment (one rhigh segment of one
-path wired into the other, in `signoff/alkor_rnet.toml`) are each caught by LVS.
+The limits of alkor_comp, alkor_dac and alkor_bias are the schematic's worst figure with its
+estimated wire loads, so that the drawing may add nothing to it. The comparator's schematic
+kicked 21.09, 16.89 and 23.32 uV at tt, slow and fast, the DAC's schematic skewed its edges
+by 191, 302 and 139 ps, and the bias's schematic read 2.50, 4.11 and 1.68 % on ibias_p,
+24.33, 37.63 and 16.19 % on ibias_n and 29.94 to 30.00 mV on vcm. Half of vdd's step reaches
+vcm through its divider at every corner. The drawn DAC misses its limit at slow, because its
+clock nets carry 10 to 11 fF against the 2 to 3 fF estimated (design notes, DAC edge skew
+over the schematic's). The loop would need about 10 ns of skew to move a count by 0.01. The
+resistor network's 56 fC is a tenth of the 0.56 pC that a DAC path carries in a clock, so a
+tenth of a count.
+
+| Block | LVS devices and ports | Wiring capacitance | Area |
+|---|---|---|---|
+| alkor_ota | 59, 16 | 1085 fF | 13,758 um2 |
+| alkor_rnet | 30, 11 | 601 fF | 15,624 um2 |
+| alkor_comp | 23, 7 | 56.7 fF | 335 um2 |
+| alkor_dac | 42, 9 | 94.1 fF | 645 um2 |
+| alkor_bias | 30, 5 | 368.7 fF | 9,723 um2 |
+
+The planted layout faults crossed_pair_gate (an input pair gate on the wrong input, in
+`signoff/alkor_ota.toml`) and rnet_crossed_segment (one rhigh segment of one path wired into
+the other, in `signoff/alkor_rnet.toml`) are each caught by LVS. layout/resistor_implants.py
+adds the nSD and EXTBlock layers that Magic leaves out of the kit's resistor cells: nSD on
+rhigh alone, which pSD with nSD marks, and EXTBlock on rhigh and rppd, told apart by the names
+of the generators' cells.
 
 The model bench builds the real-number model at each corner from block simulations of
 its own (OTA gain, integrator swing, the offsets of the trim codes, the lin levels) and
@@ -159,8 +187,8 @@ run at no corner: the controller bench is RTL around the model, and the flow tim
 routed controller at the kit's slow and fast Liberty corners itself. The planted faults
 of `signoff/alkor.toml` (bias_no_startup, cint_density and search_decision_at_half) are
 each shown caught. cint_density makes the same slip in the resistor network's schematic and
-its layout script, and its build redraws and re-extracts the block, so the loop that it
-spoils is the extracted one.
+its layout script, and bias_no_startup in the bias's, and the build of each redraws and
+re-extracts its block, so the loop that it spoils is the extracted one.
 
 Checks too long for CI are in Checks outside CI (`doc/outside_ci.rst`). The model agrees
 with corrected 1024-clock transistor conversions at five levels at the slow corner within
@@ -182,7 +210,7 @@ make check    # the project's tests, then signoff run on every configuration in 
 `make netlist` writes the leaf netlists from xschem into `build/netlist/`, and `make rtl`
 compiles the controller for the conversion bench. `make corners` runs every bench at the
 three corners, and `make mc` runs the trim bench over 30 mismatch samples and the
-conversion over 3. `make layout` draws the three drawn blocks with Magic into
+conversion over 3. `make layout` draws the five analog blocks with Magic into
 `build/layout/CELL.gds`, `make pex` extracts each with `signoff extract` into
 `build/extracted/CELL.spice` and writes the merged netlist that the loop benches simulate
 (`build/extracted/CELL_merged.spice`), and `make layout-png` redraws
@@ -206,7 +234,7 @@ none.
 | Icarus Verilog 13 (iverilog, vvp, ivlng) | the controller inside the conversion bench, the model, the controller bench and reset test |
 | OpenROAD-flow-scripts at `FLOW_HOME`, with OpenROAD, Yosys and KLayout | the controller through the kit's stock flow, timed by OpenROAD at the slow and fast Liberty corners |
 | xschem | netlists of the leaf blocks |
-| Magic 8.3 | the layouts of the three drawn blocks (OTA core, resistor network, comparator), from the kit's device generators |
+| Magic 8.3 | the layouts of the five analog blocks, from the kit's device generators |
 | KLayout | the layout picture in `doc/` |
 | Python 3 with pytest and the klayout module | the trim bench, the schematic generators, the layout rule checks and the tests |
 | matplotlib | the datasheet's curves, and the waveform figure of the design notes, drawn from a run outside CI |
@@ -230,12 +258,14 @@ resistor network and the comparator extracted, and 302 s with the network and th
 comparator from their schematics, so drawing those two blocks costs the loop benches about
 4%. The model bench's conversion is the same deck at +0.6 V, and its 4096-level DNL sweep
 takes about 2.5 minutes of CPU a corner in Icarus. The whole run of
-`signoff run signoff/alkor.toml` on eb35b10 took 35.5 minutes of wall time and 118.8
-minutes of CPU (user and system, under `/usr/bin/time`) on 8 cores, while the calibration
-check of Checks outside CI ran beside it on the same cores, so both figures are higher than
-the run alone would give. The three block configurations took 52.7, 38 and 21 s of wall
-time and 91, 62 and 41 s of CPU on commit 8c6d630. The project's tests take 3.0 minutes
-of wall time and CPU. One whole run of `signoff/alkor.toml` on an earlier working tree,
+`signoff run signoff/alkor.toml` with all five blocks extracted (the run of the results
+above) took 20.5 minutes of wall time and 118.7 minutes of CPU (user and system, under
+`/usr/bin/time`) on 8 cores, while the project's tests and one run of the DAC drivers'
+configuration shared the cores for part of it. The whole run on eb35b10, with three blocks
+extracted, took 35.5 minutes and 118.8 CPU minutes beside the calibration check. The three block configurations took 52.7, 38 and 21 s of wall
+time and 91, 62 and 41 s of CPU on commit 8c6d630. The project's tests took 3.0 minutes
+of wall time and CPU on eb35b10, and 4.0 minutes with the tests of the two new benches,
+on a shared machine. One whole run of `signoff/alkor.toml` on an earlier working tree,
 with only the OTA drawn, held to 2 cores with taskset, took about 37 minutes of wall time.
 `.ci/run` on a fresh clone of commit 885c8c0, with an empty HOME, took 1442 s of wall time
 and 127.0 minutes of CPU (user and system) on 8 cores, with every configuration ending
