@@ -75,7 +75,7 @@ higher code raises the count.
 ## Results
 
 The figures below come from one whole run of `signoff run signoff/alkor.toml` on the
-working tree committed as RUNCOMMIT, which ended SIGNOFF PASS (logs in
+working tree committed as d4eb0a0, which ended SIGNOFF PASS (logs in
 `build/signoff/alkor`). In every bench that contains them, all five analog blocks are
 simulated from their extracted layouts (layout/merge_fingers.py joins the fingers of each
 transistor, and every wiring capacitance and the resistors' body capacitance are kept).
@@ -137,7 +137,7 @@ can spoil, simulated on the kit's own extraction. The limits of alkor_ota come f
 specification, and those of the other four are the project's own. alkor_ota, alkor_rnet
 and alkor_comp ended SIGNOFF PASS on commit 8c6d630. alkor_bias ends SIGNOFF PASS, and
 alkor_dac ends SIGNOFF OPEN with its skew row in `signoff/pending`; their figures below are
-from the working tree that became commit DRAWNCOMMIT.
+from the working tree that became commit d4eb0a0.
 
 | Block | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
