@@ -102,6 +102,15 @@ proc sd {name k net y} {
     use $net $y $x
 }
 
+# metal1 from the head of gate j to the via row, for a gate joined to its neighbour
+proc stub {name j} {
+    set xf [finger $name $j]
+    set head [gatehead $name]
+    set yv [expr {$head + [facing $name] * 0.3}]
+    rect m1 [expr {$xf - 0.15}] [expr {$head + [facing $name] * 0.08}] [expr {$xf + 0.15}] $yv
+    return $yv
+}
+
 # gate j: metal1 from its head 0.3 um out, then via1 at dx beside the finger, metal2 to the
 # track; a track of none stops at the via
 proc gate {name j net y {dx 0}} {
@@ -168,8 +177,8 @@ proc pin {net layer x y} {
 }
 
 # rows by their edge on the channel side, so that every gate head lies on one line
-set ntop 5.1
-set pbottom 14.92
+set ntop 7.3
+set pbottom 12.92
 
 proc nmos {name w nf x {joined 1}} {
     mos $name n $w 0.13 $nf $x [expr {$::ntop - $w / 2.0}] up $joined
@@ -182,22 +191,26 @@ proc pmos {name w nf x {joined 1}} {
 # supply rails: substrate ties below the nmos tracks, well ties above the pmos tracks and the
 # vref strap above those
 set substrate 0.08
-set well 19.9
-set strap 20.9
+set well [expr {$pbottom + 7.1}]
+set strap [expr {$well + 1.0}]
 
-# track heights for sources and drains below the nmos and above the pmos, and for the gates
-# in the channel between the rows. The nmos gates take their clocks from the lower half of
-# the channel and the pmos gates from the upper half, so that the two gate risers of a
-# transmission gate never meet. clkb and clkd switch against each other and never lie side
-# by side. Tracks are 1 um apart, because at the minimum space the sidewall capacitance
-# between two metal3 lines is about three times a line's capacitance to the substrate.
-set below {d 0.8 db 0.8 slaveb 1.7 slave 1.7}
-set above {d 19.2 db 19.2 slaveb 18.3 slave 18.3}
-set source 2.6
-set drain 17.4
-set nclock {clkb 6.0 clkd 8.0}
-set pclock {clkb 12.0 clkd 14.0}
-set channel {masterb 7.0 slaveb 9.0 drivep 10.0 driven 10.0 clk 10.0 slave 11.0 master 13.0}
+# track heights below the nmos and above the pmos, and in the channel between the rows. The
+# channel holds the clocks alone, clkd next to each row and one clkb track for both rows in
+# the middle, so that neither clock crosses the other. The data gates of the keepers drop in
+# metal4 onto tracks outside the rows, and only the gates beyond the clocked span use the
+# channel. Outside the rows d and db border master only, and slave and slaveb lie side by
+# side only where both cross the axis. slaveb takes the inner track on both sides and slave
+# one further out, which balances the extra load of the bit inverter on slaveb between the
+# two decisions.
+set below {d 0.8 db 0.8 bit 0.8 master 1.8 masterb 2.8 slave 3.8 slaveb 4.8 transferb 5.85 transfer 5.85
+           clkb 5.85 clkd 6.35}
+set above [dict map {net y} {clkd 0.93 clkb 1.43 transferb 1.43 transfer 1.43 slaveb 2.5 masterb 3.5
+                             slave 4.5 master 5.5 d 6.5 db 6.5 bit 6.5} {expr {$pbottom + $y}}]
+set source [dict get $below masterb]
+set drain [dict get $above masterb]
+set nclock {clkd 8.5 clkb 10.1}
+set pclock {clkd 11.7 clkb 10.1}
+set channel {master 8.5 masterb 8.5 slaveb 9.3 slave 9.3 drivep 10.9 driven 10.9}
 
 proc below {net} { expr {[dict exists $::below $net] ? [dict get $::below $net] : $::source} }
 proc above {net} { expr {[dict exists $::above $net] ? [dict get $::above $net] : $::drain} }
@@ -229,10 +242,23 @@ proc hookup {name k net} {
     }
 }
 
-# gate j into the channel; a dash leaves a joined finger without a riser of its own, and a
-# riser too short for the metal2 minimum area runs on past its track
+# gate j into the channel; a dash leaves a joined finger without a riser of its own, an x
+# leaves the gate to be wired later, and a riser too short for the metal2 minimum area runs
+# on past its track
 proc gatenet {name j net} {
-    if {$net eq "-"} { return }
+    if {$net in {- x}} { return }
+    if {$net eq "."} {
+        stub $name $j
+        return
+    }
+    if {$net eq "clk"} {
+        gate $name $j clk none 0.3
+        return
+    }
+    if {[string index $net 0] eq "^"} {
+        drop $name $j [string range $net 1 end]
+        return
+    }
     set clocks [expr {[facing $name] > 0 ? $::nclock : $::pclock}]
     set y [expr {[dict exists $clocks $net] ? [dict get $clocks $net] : [dict get $::channel $net]}]
     set yv [gate $name $j $net $y]
@@ -250,37 +276,81 @@ proc grow {name} {
     }
 }
 
-proc place {name nspec pspec x} {
-    foreach row {N P} spec [list $nspec $pspec] {
-        lassign $spec w nf columns gates
-        set joined [expr {[lsearch $gates -] >= 0 || [llength [lsort -unique $gates]] == 1}]
-        if {$row eq "N"} { nmos $name$row $w $nf $x $joined } else { pmos $name$row $w $nf $x $joined }
-        if {$row eq "N" && $w < 0.4} { grow $name$row }
-        set k 0
-        foreach net $columns {
-            hookup $name$row $k $net
-            incr k
-        }
-        set j 0
-        foreach net $gates {
-            gatenet $name$row $j $net
-            incr j
-        }
+proc place {name spec x} {
+    lassign $spec w nf columns gates
+    set joined [expr {[lsearch $gates -] >= 0 || [llength [lsort -unique $gates]] == 1}]
+    if {[string index $name end] eq "N"} {
+        nmos $name $w $nf $x $joined
+        if {$w < 0.4} { grow $name }
+    } else {
+        pmos $name $w $nf $x $joined
+    }
+    set k 0
+    foreach net $columns {
+        hookup $name $k $net
+        incr k
+    }
+    set j 0
+    foreach net $gates {
+        gatenet $name $j $net
+        incr j
     }
 }
 
-# left half from the axis out, the clocked devices first: device, centre, then width,
-# fingers, columns and gates of the nmos and of the pmos, listed from the left
+# two neighbouring clock gates of a row joined in metal1 from their heads to the via row,
+# which leaves no notch against the contact pads, with one riser from the middle to the
+# row's clock track
+proc cluster {net a ja b jb} {
+    set xa [finger $a $ja]
+    set xb [finger $b $jb]
+    set yv [expr {[gatehead $a] + [facing $a] * 0.3}]
+    rect m1 [expr {min($xa, $xb) - 0.15}] [expr {[gatehead $a] + [facing $a] * 0.08}] \
+        [expr {max($xa, $xb) + 0.15}] [expr {$yv + [facing $a] * 0.105}]
+    set xm [expr {($xa + $xb) / 2.0}]
+    via 1 $xm $yv
+    set clocks [expr {[facing $a] > 0 ? $::nclock : $::pclock}]
+    set y [dict get $clocks $net]
+    set far [expr {$yv + [facing $a] * max(abs($y - $yv) + 0.1, 0.8)}]
+    vwire m2 $xm $yv $far
+    via 2 $xm $y
+    use $net $y $xm
+}
+
+# via2 and via3 over a via1, with metal3 grown to its minimum area, onto a metal4 spine
+proc lift {x y} {
+    via 2 $x $y
+    hwire m3 $y [expr {$x - 0.375}] [expr {$x + 0.375}]
+    via 3 $x $y
+}
+
+# gate j lifted onto metal4 at its via and carried away from the channel, over its own
+# device, to its net's track below the nmos or above the pmos
+proc drop {name j net} {
+    set x [finger $name $j]
+    set yv [gate $name $j $net none]
+    vwire m2 $x [expr {$yv - [facing $name] * 0.1}] [expr {$yv + [facing $name] * 0.7}]
+    lift $x $yv
+    set y [expr {[facing $name] > 0 ? [below $net] : [above $net]}]
+    vwire m4 $x [expr {min($y, $yv) - 0.15}] [expr {max($y, $yv) + 0.15}] 0.3
+    via 3 $x $y
+    use $net $y $x
+}
+
+# left half from the axis out: centre, then the nmos and the pmos, each as device, width,
+# fingers, columns and gates listed from the left. The clocked devices are paired across
+# the rows so that each row holds its clkd gates side by side next to the axis and its clkb
+# gates side by side further out; a dot marks a clock gate joined to its neighbour and a
+# caret a data gate that drops out of the channel
 set stages {
-    M5 -1.53 {0.3 2 {master holdm2n vss} {clkb masterb}} {0.5 2 {master holdm2p vdd} {clkd masterb}}
-    M8 -3.06 {0.3 2 {slaveb holds1n vss} {clkd slave}} {0.5 2 {slaveb holds1p vdd} {clkb slave}}
-    M2 -4.335 {0.5 1 {d master} clkd} {0.5 1 {d master} clkb}
-    M7 -5.355 {0.5 1 {transferb slaveb} clkb} {0.5 1 {transferb slaveb} clkd}
-    M16 -6.375 {0.3 1 {vss transferb} master} {0.6 1 {vdd transferb} master}
-    M11 -7.395 {0.5 1 {drivep vss} slaveb} {1 1 {drivep vdd} slaveb}
-    M10 -8.415 {0.5 1 {bit vss} slaveb} {1 1 {bit vdd} slaveb}
-    M13 -12.35 {2 2 {dacp vss dacp} {drivep drivep}}
-        {2 8 {vref dacp vref dacp vref dacp vref dacp vref} {- - - drivep drivep - - -}}
+    -1.53 M8N {0.3 2 {slaveb holds1n vss} {. ^slave}} M5P {0.5 2 {master holdm2p vdd} {. ^masterb}}
+    -2.805 M2N {0.5 1 {d master} .} M7P {0.5 1 {transferb slaveb} .}
+    -3.825 M7N {0.5 1 {transferb slaveb} .} M2P {0.5 1 {d master} .}
+    -5.1 M5N {0.3 2 {vss holdm2n master} {^masterb .}} M8P {0.5 2 {vdd holds1p slaveb} {^slave .}}
+    -8.375 M16N {0.3 1 {vss transferb} master} M16P {0.6 1 {vdd transferb} master}
+    -9.395 M11N {0.5 1 {drivep vss} slaveb} M11P {1 1 {drivep vdd} slaveb}
+    -10.415 M10N {0.5 1 {bit vss} slaveb} M10P {1 1 {bit vdd} slaveb}
+    -14.35 M13N {2 2 {dacp vss dacp} {drivep drivep}}
+        M13P {2 8 {vref dacp vref dacp vref dacp vref dacp vref} {- - - drivep drivep - - -}}
 }
 
 # the right half is the mirror image of the left with every net swapped for its partner; the
@@ -293,23 +363,37 @@ set twin {M5 M4 M8 M9 M2 M3 M16 M15 M7 M6 M11 M12 M13 M14}
 proc mirrored {nets} {
     set swapped {}
     foreach net [lreverse $nets] {
-        lappend swapped [expr {[dict exists $::partner $net] ? [dict get $::partner $net] : $net}]
+        set mark [expr {[string index $net 0] eq "^" ? "^" : ""}]
+        set net [string trimleft $net ^]
+        lappend swapped $mark[expr {[dict exists $::partner $net] ? [dict get $::partner $net] : $net}]
     }
     return $swapped
 }
 
-foreach {name x nspec pspec} $stages {
-    place $name $nspec $pspec $x
-    if {![dict exists $twin $name]} { continue }
-    foreach spec {nspec pspec} {
-        lassign [set $spec] w nf columns gates
-        set $spec [list $w $nf [mirrored $columns] [mirrored $gates]]
+foreach {x nname nspec pname pspec} $stages {
+    foreach name [list $nname $pname] spec [list $nspec $pspec] {
+        place $name $spec $x
+        set base [string range $name 0 end-1]
+        if {![dict exists $twin $base]} { continue }
+        lassign $spec w nf columns gates
+        place [dict get $twin $base][string index $name end] \
+            [list $w $nf [mirrored $columns] [mirrored $gates]] [expr {-$x}]
     }
-    place [dict get $twin $name] $nspec $pspec [expr {-$x}]
 }
 
-# clock inverters on the axis, clkb on the left and clkd on the right
-place M01 {0.3 2 {clkb vss clkd} {clk clkb}} {0.6 2 {clkb vdd clkd} {clk clkb}} 0
+foreach {net a ja b jb} {
+    clkd M8N 0 M2N 0  clkb M7N 0 M5N 1  clkd M5P 0 M7P 0  clkb M2P 0 M8P 1
+    clkd M9N 1 M3N 0  clkb M6N 0 M4N 0  clkd M4P 1 M6P 0  clkb M3P 0 M9P 0
+} {
+    cluster $net $a $ja $b $jb
+}
+
+# clock inverters on the axis; the clock input runs in metal2 beside its gates, away from
+# the clkb gate of the second inverter
+place M01N {0.3 2 {clkd vss clkb} {x clk}} 0
+place M01P {0.6 2 {clkd vdd clkb} {x clk}} 0
+set xclk [expr {[finger M01N 1] + 0.3}]
+vwire m2 $xclk [expr {[gatehead M01N] + 0.3}] [expr {[gatehead M01P] - 0.3}]
 
 # spines of the nets that have both nmos and pmos columns
 proc spine_of {net x} {
@@ -320,34 +404,47 @@ proc spine_of {net x} {
     spine $net $x [expr {[lindex $heights 0] - 0.15}] [expr {[lindex $heights end] + 0.15}] $heights
 }
 
-foreach {net x} {clkb -1.25 master -2.8 slaveb -3.9 d -5.0 transferb -5.865 drivep -7.9 dacp -12.35} {
+# data spines outside the clocked span, at least 1 um apart, with no net beside its partner
+# or its inverse; master and slaveb sit over their own gate risers
+foreach {net x} {d -5.9 transferb -6.9 master -8.375 slaveb -10.415 drivep -12.0 dacp -14.35} {
     spine_of $net $x
-    spine_of [expr {[dict exists $partner $net] ? [dict get $partner $net] : "clkd"}] [expr {-$x}]
+    spine_of [dict get $partner $net] [expr {-$x}]
 }
-spine_of bit -8.92
+spine_of bit -13.2
+spine_of clkd -2.295
+spine_of clkb [finger M01N 0]
+
+# second inverter gates onto the clkb spine
+foreach name {M01N M01P} {
+    set x [finger $name 0]
+    set yv [stub $name 0]
+    via 1 $x $yv
+    vwire m2 $x [expr {$yv - [facing $name] * 0.1}] [expr {$yv + [facing $name] * 0.7}]
+    lift $x $yv
+}
 
 tracks
 
 # substrate ties under the nmos tracks, well ties over the pmos, and the vref strap, 1 um
 # wide, over all. The drivers sit in wells of their own on vref, as their bodies are on vref
 # in the schematic, and the vref risers take in their ties
-set edge 14.9
+set edge 16.9
 tie p [expr {-$edge}] [expr {$substrate - 0.08}] $edge [expr {$substrate + 0.08}]
-tie n -8.75 [expr {$well - 0.08}] 8.75 [expr {$well + 0.08}]
-rect nwell -9.15 [expr {$pbottom - 0.5}] 9.15 [expr {$well + 0.45}]
-foreach {x1 x2} {-14.45 -10.2 10.2 14.45} {
+tie n -10.75 [expr {$well - 0.08}] 10.75 [expr {$well + 0.08}]
+rect nwell -11.15 [expr {$pbottom - 0.5}] 11.15 [expr {$well + 0.45}]
+foreach {x1 x2} {-16.45 -12.2 12.2 16.45} {
     tie n $x1 [expr {$well - 0.08}] $x2 [expr {$well + 0.08}]
     rect nwell [expr {$x1 - 0.4}] [expr {$pbottom - 0.5}] [expr {$x2 + 0.4}] [expr {$well + 0.45}]
 }
 rect m3 [expr {-$edge}] [expr {$strap - 0.5}] $edge [expr {$strap + 0.5}]
 
 # ports
-pin d m4 -5.0 10.5
-pin db m4 5.0 10.5
-pin clk m3 -0.255 [dict get $channel clk]
-pin bit m4 -8.92 10.5
-pin dacp m4 -12.35 10.5
-pin dacn m4 12.35 10.5
+pin d m4 -5.9 10.5
+pin db m4 5.9 10.5
+pin clk m2 $xclk [dict get $nclock clkb]
+pin bit m4 -13.2 10.5
+pin dacp m4 -14.35 10.5
+pin dacn m4 14.35 10.5
 pin vref m3 0 $strap
 pin vdd m2 0 [expr {$well - 0.4}]
 pin vss m2 0 1.0
