@@ -627,20 +627,64 @@ shorter than 0.72 um broke the metal2 minimum area and now run on past their tra
 DAC edge skew over the schematic's
 ----------------------------------
 
-The drawn flip-flop and drivers skew the dacp and dacn edges by more than the schematic. The
-skew follows the delay of the small clock inverter M1 from clkb to clkd, because an edge that
-must pass the slave's PMOS pass gates waits for clkd, while the other needs only clkb. The
-schematic estimated 2 to 3 fF on clkb, clkd, slave, slaveb and the predriver nets, and the
-extraction gives 7.5 to 12.5 fF on each. Three drawings gave 550, 387 and 365 ps at the slow
-corner. The first had the NMOS and PMOS clock tracks side by side, with 5.0 fF between clkb
-and clkd, which switch in opposite directions. The second reordered the channel so that they
-never sit together, and the third spaced the tracks 1 um apart. The row's limit is the
-schematic's worst figure with its estimated wire loads (302 ps at slow, so 303 ps), so that
-the drawing adds none. The drawn block meets it at tt and fast (235 and 159 ps) and misses
-it at slow (365 ps), and the row stands in signoff/pending. In both decisions the rising end
-is the late one, so the skew mostly delays the DAC pulse as a whole. It also leaves both ends
-low together for a moment, a common-mode dip at the virtual grounds. A pure differential skew
-t moves a charge of (vref/2)/R x t. With 800 kohm per end at tt, that is 0.56 uA, so 0.01 of
-a count (0.56 pC) needs about 10 ns, far beyond either figure. Meeting the row needs a denser
-placement of the clocked devices with local clock wiring, or a stronger clock inverter in
-the schematic.
+The first drawings of alkor_dac skewed the dacp and dacn edges by more than the schematic.
+The skew follows the delay of the small clock inverter M1 from clkb to clkd, because an edge
+that must pass the slave's PMOS pass gates waits for clkd, while the other needs only clkb.
+The schematic estimated 2 to 3 fF on clkb, clkd, slave, slaveb and the predriver nets, and the
+extraction of the first drawings gave 7.5 to 12.5 fF on each, with the clocks on long metal3
+channel tracks, metal2 risers and metal4 spines. The row's limit is the schematic's worst
+figure with its estimated wire loads (302 ps at slow, so 303 ps), so that the drawing adds
+none.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Drawing
+     - clkb
+     - clkd
+     - slave
+     - slaveb
+     - Skew at slow
+   * - clkb and clkd tracks side by side (5.0 fF between them)
+     -
+     -
+     -
+     -
+     - 550 ps
+   * - channel reordered so that the clocks never sit together, tracks 1 um apart
+     - 11.3 fF
+     - 10.0 fF
+     - 11.8 fF
+     - 12.5 fF
+     - 365 ps
+   * - clock gates joined in pairs in each row, clock tracks beside the rows
+     - 6.8 fF
+     - 8.0 fF
+     - 13.6 fF
+     - 13.9 fF
+     - 346 ps
+   * - data tracks and spines packed 0.55 to 0.6 um apart outside the rows
+     - 7.2 fF
+     - 5.7 fF
+     - 13.8 fF
+     - 14.9 fF
+     - 441 ps
+   * - outer inverters and drivers 2 um further out, spines 1 um or more apart, slaveb on the inner track
+     - 7.1 fF
+     - 5.8 fF
+     - 12.8 fF
+     - 11.1 fF
+     - 271 ps
+
+Pairing the clock gates alone left clkd between data tracks and the clock spines 1.5 um from
+the master spines. Packing the data wiring close coupled d to master by 3.5 to 4.7 fF and
+slave to slaveb by 1.6 fF, which slowed the latches more than the lighter clocks helped. The
+order of the outside tracks moved up to 100 ps between the two decisions, because slaveb also
+drives the bit inverter. The last drawing skews the edges by 166, 271 and 110 ps at tt, slow
+and fast, and its two decisions at slow are nearly balanced (-271 and +259 ps). Its metal1
+joins of the clock gate pairs first left a 0.105 um notch against the gate contact pads
+(M1.b) and were filled down to the pads. In both decisions the rising end is the late one, so
+the skew mostly delays the DAC pulse as a whole, and leaves both ends low together for a
+moment, a common-mode dip at the virtual grounds. A pure differential skew t moves a charge of
+(vref/2)/R x t; with 800 kohm per end at tt that is 0.56 uA, so 0.01 of a count (0.56 pC)
+needs about 10 ns.

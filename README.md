@@ -37,7 +37,7 @@ checks run outside CI are in `doc/`.
 | alkor_ota | common-centroid input pair with dummies, interdigitated sinks and top sources, matched CMFB pairs, trim units about the centre with dummies | 13,758 um2 |
 | alkor_rnet | sixteen rhigh segments in one array in the order A C B D D B C A D B C A A C B D with a dummy at each end, switches mirrored between two mirrored capacitors, virtual grounds on TopMetal1 straps in the gap | 15,624 um2 |
 | alkor_comp | mirror-symmetric StrongARM, cross-quad input pair with dummies, gate tracks shielded on vss | 335 um2 |
-| alkor_dac | flip-flop and both driver paths mirror-symmetric about the clock inverters, nets swapped for their partners across the axis, clkb and clkd never side by side, drivers in wells of their own on a 1 um vref strap | 645 um2 |
+| alkor_dac | flip-flop and both driver paths mirror-symmetric about the clock inverters, nets swapped for their partners across the axis, clock gates joined in pairs on short local wiring, drivers in wells of their own on a 1 um vref strap | 735 um2 |
 | alkor_bias | beta-multiplier NMOS with M1 between the halves of M2, PMOS mirrors on 4 um fingers between dummies, rppd between two dummies, vcm divider of twelve rhigh segments in one array with a dummy row at each end, decoupling capacitors beside their nodes | 9,723 um2 |
 
 ## Ports
@@ -75,7 +75,7 @@ higher code raises the count.
 ## Results
 
 The figures below come from one whole run of `signoff run signoff/alkor.toml` on the
-working tree committed as d4eb0a0, which ended SIGNOFF PASS (logs in
+commit 21b0552, which ended SIGNOFF PASS (logs in
 `build/signoff/alkor`). In every bench that contains them, all five analog blocks are
 simulated from their extracted layouts (layout/merge_fingers.py joins the fingers of each
 transistor, and every wiring capacitance and the resistors' body capacitance are kept).
@@ -94,7 +94,7 @@ at the worst corner. The rows are the specification's.
 | Bias settled after the supply reaches 1.08 V | at most 10 us | -41.0 us | -42.4 us | -38.3 us | 48 us | startup |
 | Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.35 mV | 0.56 mV | 1.44 mV | trim |
 | Offset before trim, 30 samples, worst | reported | 1.37 mV | 1.24 mV | 1.59 mV | | trim |
-| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.190 LSB | 0.195 LSB | 0.118 LSB | 1.30 LSB | model |
+| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.114 LSB | 0.166 LSB | 0.145 LSB | 1.33 LSB | model |
 | DNL at 10 bits, 4096 levels, from the model (stretch) | at most 0.5 LSB | 0.179 LSB | 0.180 LSB | 0.178 LSB | 0.32 LSB | model |
 | Model against transistors, 128-cycle count at +0.6 V | within +-1 count | 0 | 0 | 0 | 1 count | model |
 | Controller bench around the model, failed checks | 0 | 0 | | | | controller |
@@ -107,12 +107,12 @@ Rows of the project's own, from the same run:
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
-| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.036 LSB | 0.043 LSB | 0.096 LSB | 0.40 LSB | lin |
+| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.053 LSB | 0.020 LSB | 0.106 LSB | 0.39 LSB | lin |
 | Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.11, +0.05, -0.01 | +0.09, +0.04, -0.02 | +0.16, +0.07, -0.03 | 0.84 counts | conv |
-| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.190 LSB | | | 1.31 LSB | model_inl |
+| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.114 LSB | | | 1.39 LSB | model_inl |
 | Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 0.87 mV | 1.23 mV | 0.91 mV | 0.77 mV | trim |
 | Trim step at the OTA input, 30 samples | | 0.70 to 0.75 mV | 0.51 to 0.57 mV | 0.93 to 0.98 mV | | trim |
-| Comparator decision at 1 mV overdrive | at most 50 ns | 1.38 ns | 3.95 ns | 0.86 ns | 46.1 ns | comp |
+| Comparator decision at 1 mV overdrive | at most 50 ns | 1.46 ns | 4.11 ns | 0.93 ns | 45.9 ns | comp |
 | Comparator sign and DAC levels | pass | pass | pass | pass | | comp |
 | Trim direction (code 31 raises the count) | pass | pass | pass | pass | | trimdir |
 | Calibration leakage as offset, full-scale input | at most 100 uV | 0.008 uV | 0.002 uV | 0.004 uV | 99.99 uV | calleak |
@@ -122,7 +122,8 @@ Rows of the project's own, from the same run:
 The model's INL includes a floor of about 0.2 LSB from the integrator state at the ends of
 each level's window, which the mean code does not count (design notes, DNL floor of the
 model sweep), so it moves by a few hundredths of an LSB between builds that change the block
-simulations; it read 0.111 to 0.164 LSB with three blocks drawn. The lin bench also prints the peak separation of the virtual grounds (14, 11 and 19 mV at
+simulations; it read 0.190, 0.195 and 0.118 LSB at tt, slow and fast with the first drawing
+of the DAC drivers (commit d4eb0a0). The lin bench also prints the peak separation of the virtual grounds (14, 11 and 19 mV at
 tt, slow and fast) and their peak common-mode excursion (10, 7 and 8 mV). The slow corner
 is ss, 1.08 V, -40 C with wcs passives and the fast corner ff, 1.32 V, 105 C with bcs
 passives. The crossing corners between them (cold and hot at each supply, passives against
@@ -135,9 +136,8 @@ Each drawn block has a configuration of its own, which judges it alone: zero DRC
 the kit's deck, an LVS match, the extraction, and one row at every corner that its drawing
 can spoil, simulated on the kit's own extraction. The limits of alkor_ota come from the
 specification, and those of the other four are the project's own. alkor_ota, alkor_rnet
-and alkor_comp ended SIGNOFF PASS on commit 8c6d630. alkor_bias ends SIGNOFF PASS, and
-alkor_dac ends SIGNOFF OPEN with its skew row in `signoff/pending`; their figures below are
-from the working tree that became commit d4eb0a0.
+and alkor_comp ended SIGNOFF PASS on commit 8c6d630, alkor_bias on commit d4eb0a0 and
+alkor_dac on commit 21b0552.
 
 | Block | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
@@ -147,7 +147,7 @@ from the working tree that became commit d4eb0a0.
 | alkor_rnet | differential charge into the virtual grounds by capacitance at a DAC edge | at most 56 fC | 23.8 fC | 23.8 fC | 23.9 fC | coupling |
 | alkor_rnet | differential charge into the virtual grounds at a cal edge | at most 56 fC | 0.34 fC | 0.34 fC | 0.32 fC | coupling |
 | alkor_comp | differential kick that one decision leaves on the inputs, each on 6 pF through 1 Mohm, worse decision | at most 23.4 uV | 17.57 uV | 13.72 uV | 19.48 uV | kick |
-| alkor_dac | skew between the dacp and dacn crossings of vref/2 after the falling clock edge, worse decision | at most 303 ps | 235 ps | 365 ps, missed | 159 ps | skew |
+| alkor_dac | skew between the dacp and dacn crossings of vref/2 after the falling clock edge, worse decision | at most 303 ps | 166 ps | 271 ps | 110 ps | skew |
 | alkor_bias | peak deviation of ibias_p within 5 us of a 60 mV step in 1 ns on vdd | at most 4.2 % | 2.80 % | 3.88 % | 2.04 % | bias_step |
 | alkor_bias | the same for ibias_n | at most 37.7 % | 10.12 % | 15.88 % | 6.61 % | bias_step |
 | alkor_bias | peak change of vcm after the same step | at most 30.1 mV | 29.99 mV | 29.95 mV | 30.00 mV | bias_step |
@@ -157,9 +157,10 @@ estimated wire loads, so that the drawing may add nothing to it. The comparator'
 kicked 21.09, 16.89 and 23.32 uV at tt, slow and fast, the DAC's schematic skewed its edges
 by 191, 302 and 139 ps, and the bias's schematic read 2.50, 4.11 and 1.68 % on ibias_p,
 24.33, 37.63 and 16.19 % on ibias_n and 29.94 to 30.00 mV on vcm. Half of vdd's step reaches
-vcm through its divider at every corner. The drawn DAC misses its limit at slow, because its
-clock nets carry 10 to 11 fF against the 2 to 3 fF estimated (design notes, DAC edge skew
-over the schematic's). The loop would need about 10 ns of skew to move a count by 0.01. The
+vcm through its divider at every corner. The DAC's clock nets carry 6 to 7 fF as drawn
+against the 2 to 3 fF estimated, and its first drawings missed the limit at slow (design
+notes, DAC edge skew over the schematic's). The loop would need about 10 ns of skew to move a
+count by 0.01. The
 resistor network's 56 fC is a tenth of the 0.56 pC that a DAC path carries in a clock, so a
 tenth of a count.
 
@@ -168,7 +169,7 @@ tenth of a count.
 | alkor_ota | 59, 16 | 1085 fF | 13,758 um2 |
 | alkor_rnet | 30, 11 | 601 fF | 15,624 um2 |
 | alkor_comp | 23, 7 | 56.7 fF | 335 um2 |
-| alkor_dac | 42, 9 | 94.1 fF | 645 um2 |
+| alkor_dac | 42, 9 | 100.9 fF | 735 um2 |
 | alkor_bias | 30, 5 | 368.7 fF | 9,723 um2 |
 
 The planted layout faults crossed_pair_gate (an input pair gate on the wrong input, in
@@ -258,16 +259,20 @@ resistor network and the comparator extracted, and 302 s with the network and th
 comparator from their schematics, so drawing those two blocks costs the loop benches about
 4%. The model bench's conversion is the same deck at +0.6 V, and its 4096-level DNL sweep
 takes about 2.5 minutes of CPU a corner in Icarus. The whole run of
-`signoff run signoff/alkor.toml` with all five blocks extracted (the run of the results
-above) took 20.5 minutes of wall time and 118.7 minutes of CPU (user and system, under
-`/usr/bin/time`) on 8 cores, while the project's tests and one run of the DAC drivers'
-configuration shared the cores for part of it. The whole run on eb35b10, with three blocks
+`signoff run signoff/alkor.toml` on d4eb0a0, with all five blocks extracted, took 20.5
+minutes of wall time and 118.7 minutes of CPU (user and system, under `/usr/bin/time`) on 8
+cores, while the project's tests and one run of the DAC drivers' configuration shared the
+cores for part of it. The run of the results above, on 21b0552, was held to 6 cores beside
+the 2-core CI run below, and took 20.6 minutes of wall time and 101.6 minutes of CPU. The whole run on eb35b10, with three blocks
 extracted, took 35.5 minutes and 118.8 CPU minutes beside the calibration check. The three block configurations took 52.7, 38 and 21 s of wall
 time and 91, 62 and 41 s of CPU on commit 8c6d630. The project's tests took 3.0 minutes
 of wall time and CPU on eb35b10, and 4.0 minutes with the tests of the two new benches,
 on a shared machine. One whole run of `signoff/alkor.toml` on an earlier working tree,
 with only the OTA drawn, held to 2 cores with taskset, took about 37 minutes of wall time.
-`.ci/run` on a fresh clone of commit 885c8c0, with an empty HOME, took 1442 s of wall time
-and 127.0 minutes of CPU (user and system) on 8 cores, with every configuration ending
-SIGNOFF PASS, against an aim of about 150 CPU minutes so that a 2-core machine stays inside
-CI's 120 minutes.
+`.ci/run` on a fresh clone of commit 885c8c0 (three blocks drawn), with an empty HOME, took
+1442 s of wall time and 127.0 minutes of CPU (user and system) on 8 cores. On a fresh clone
+of commit 8c9c992, with all five blocks drawn and held to 2 cores with `taskset -c 0,1`, it
+took 3524 s (58.7 minutes) of wall time and 110.7 minutes of CPU, with every configuration
+ending SIGNOFF PASS except alkor_dac, which ended SIGNOFF OPEN on the skew row of its first
+drawing. Other jobs ran on the remaining cores during that run. The aim is about 150 CPU
+minutes, so that a 2-core machine stays well inside CI's 120 minutes.
