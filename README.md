@@ -75,14 +75,14 @@ higher code raises the count.
 ## Results
 
 The figures below come from one whole run of `signoff run signoff/alkor.toml` on the
-commit 21b0552, which ended SIGNOFF PASS (logs in
-`build/signoff/alkor`). In every bench that contains them, all five analog blocks are
-simulated from their extracted layouts (layout/merge_fingers.py joins the fingers of each
-transistor, and every wiring capacitance and the resistors' body capacitance are kept).
-The kit's buffers and inverters (the clock and bit buffers, and the inverters behind the
-controller's outputs) are simulated from their cell netlists, and `signoff` labels every
-row of a bench that contains them "met on the schematic". Margins are to the nearer limit
-at the worst corner. The rows are the specification's.
+commit 21b0552, which ended SIGNOFF PASS (logs in `build/signoff/alkor`). In every bench
+that contains them, all five analog blocks are simulated from their extracted layouts
+(layout/merge_fingers.py joins the fingers of each transistor, and every wiring
+capacitance and the resistors' body capacitance are kept). The kit's buffers and inverters
+(the clock and bit buffers, and the inverters behind the controller's outputs) are
+simulated from their cell netlists, and `signoff` labels every row of a bench that
+contains them "met on the schematic". Margins are to the nearer limit at the worst corner.
+The rows are the specification's.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
@@ -121,16 +121,16 @@ Rows of the project's own, from the same run:
 
 The model's INL includes a floor of about 0.2 LSB from the integrator state at the ends of
 each level's window, which the mean code does not count (design notes, DNL floor of the
-model sweep), so it moves by a few hundredths of an LSB between builds that change the block
-simulations; it read 0.190, 0.195 and 0.118 LSB at tt, slow and fast with the first drawing
-of the DAC drivers (commit d4eb0a0). The lin bench also prints the peak separation of the virtual grounds (14, 11 and 19 mV at
-tt, slow and fast) and their peak common-mode excursion (10, 7 and 8 mV). The slow corner
-is ss, 1.08 V, -40 C with wcs passives and the fast corner ff, 1.32 V, 105 C with bcs
-passives. The crossing corners between them (cold and hot at each supply, passives against
-transistors) and a 1024-clock conversion at slow and -0.6 V are in Crossing corners, in
-`doc/`. The lowest OTA gain found there is 57.1 dB (ss
-devices, bcs passives, 1.08 V, 105 C), 2.1 dB above the limit, and that corner is a row of
-`signoff/alkor_ota.toml`.
+model sweep), so it moves by a few hundredths of an LSB between builds that change the
+block simulations; it read 0.190, 0.195 and 0.118 LSB at tt, slow and fast with the first
+drawing of the DAC drivers (commit d4eb0a0). The lin bench also prints the peak separation
+of the virtual grounds (14, 11 and 19 mV at tt, slow and fast) and their peak common-mode
+excursion (10, 7 and 8 mV). The slow corner is ss, 1.08 V, -40 C with wcs passives and the
+fast corner ff, 1.32 V, 105 C with bcs passives. The crossing corners between them (cold
+and hot at each supply, passives against transistors) and a 1024-clock conversion at slow
+and -0.6 V are in Crossing corners, in `doc/`. The lowest OTA gain found there is 57.1 dB
+(ss devices, bcs passives, 1.08 V, 105 C), 2.1 dB above the limit, and that corner is a
+row of `signoff/alkor_ota.toml`.
 
 Each drawn block has a configuration of its own, which judges it alone: zero DRC errors in
 the kit's deck, an LVS match, the extraction, and one row at every corner that its drawing
@@ -152,17 +152,16 @@ alkor_dac on commit 21b0552.
 | alkor_bias | the same for ibias_n | at most 37.7 % | 10.12 % | 15.88 % | 6.61 % | bias_step |
 | alkor_bias | peak change of vcm after the same step | at most 30.1 mV | 29.99 mV | 29.95 mV | 30.00 mV | bias_step |
 
-The limits of alkor_comp, alkor_dac and alkor_bias are the schematic's worst figure with its
-estimated wire loads, so that the drawing may add nothing to it. The comparator's schematic
-kicked 21.09, 16.89 and 23.32 uV at tt, slow and fast, the DAC's schematic skewed its edges
-by 191, 302 and 139 ps, and the bias's schematic read 2.50, 4.11 and 1.68 % on ibias_p,
-24.33, 37.63 and 16.19 % on ibias_n and 29.94 to 30.00 mV on vcm. Half of vdd's step reaches
-vcm through its divider at every corner. The DAC's clock nets carry 6 to 7 fF as drawn
-against the 2 to 3 fF estimated, and its first drawings missed the limit at slow (design
-notes, DAC edge skew over the schematic's). The loop would need about 10 ns of skew to move a
-count by 0.01. The
-resistor network's 56 fC is a tenth of the 0.56 pC that a DAC path carries in a clock, so a
-tenth of a count.
+The limits of alkor_comp, alkor_dac and alkor_bias are the schematic's worst figure with
+its estimated wire loads, so that the drawing may add nothing to it. The comparator's
+schematic kicked 21.09, 16.89 and 23.32 uV at tt, slow and fast, the DAC's schematic
+skewed its edges by 191, 302 and 139 ps, and the bias's schematic read 2.50, 4.11 and 1.68
+% on ibias_p, 24.33, 37.63 and 16.19 % on ibias_n and 29.94 to 30.00 mV on vcm. Half of
+vdd's step reaches vcm through its divider at every corner. The DAC's clock nets carry 6
+to 7 fF as drawn against the 2 to 3 fF estimated, and its first drawings missed the limit
+at slow (design notes, DAC edge skew over the schematic's). The loop would need about 10
+ns of skew to move a count by 0.01. The resistor network's 56 fC is a tenth of the 0.56 pC
+that a DAC path carries in a clock, so a tenth of a count.
 
 | Block | LVS devices and ports | Wiring capacitance | Area |
 |---|---|---|---|
@@ -274,5 +273,8 @@ with only the OTA drawn, held to 2 cores with taskset, took about 37 minutes of 
 of commit 8c9c992, with all five blocks drawn and held to 2 cores with `taskset -c 0,1`, it
 took 3524 s (58.7 minutes) of wall time and 110.7 minutes of CPU, with every configuration
 ending SIGNOFF PASS except alkor_dac, which ended SIGNOFF OPEN on the skew row of its first
-drawing. Other jobs ran on the remaining cores during that run. The aim is about 150 CPU
-minutes, so that a 2-core machine stays well inside CI's 120 minutes.
+drawing. Other jobs ran on the remaining cores during that run. On a fresh clone of commit 45e4c09,
+with the DAC drivers redrawn, on 8 cores and an empty HOME, it took 1350 s of wall time and
+109.8 minutes of CPU, with every configuration ending SIGNOFF PASS and `signoff/pending`
+empty. The aim is about 150 CPU minutes, so that a 2-core machine stays well inside CI's 120
+minutes.
