@@ -579,7 +579,10 @@ level that follows the integration current through the OTA's finite gain and not
 their common mode moves by at most 4 mV at the clock edges. dacp and dacn reach 0 and
 vref with 27 mV of overshoot at their edges, switch 0.31 to 0.41 ns after the falling
 clock, and their edges lie within -134 to +71 ps of each other. Nothing here was new or
-out of place, and no change followed.
+out of place, and no change followed. The same conversion with all five blocks extracted
+(the cells of the whole run of 21b0552) reads the same integrator outputs, virtual grounds
+and bit to a few tenths of a millivolt. The DAC ends overshoot by 18 mV, switch 0.36 to
+0.46 ns after the falling clock, and their edges lie within -100 to +96 ps of each other.
 
 Bias outputs coupled to the supply step
 ---------------------------------------
