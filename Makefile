@@ -35,7 +35,7 @@ layout: $(LAYOUTS)
 # magic leaves nSD and EXTBlock out of the rhigh cells, so they are added after it in
 # the blocks that have resistors; a failed script can leave magic at its prompt, hence
 # the empty input
-build/layout/%.gds: layout/%.tcl layout/resistor_implants.py
+build/layout/%.gds: layout/%.tcl layout/draw.tcl layout/resistor_implants.py
 	@mkdir -p $(@D)
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > $(@D)/$*.log 2>&1

@@ -21,7 +21,7 @@ DAC resistor is 800 kohm, four rhigh segments of 200 kohm in series, and each in
 capacitor is 6 pF, so RC is 4.8 us at tt. The leaf blocks are xschem schematics in
 `xschem/`, the modulator and the top level are SPICE in `spice/`, and the controller is
 SystemVerilog in `rtl/`. All five analog blocks are drawn, each by a Magic Tcl script in
-`layout/`: the OTA core (alkor_ota: OTA, CMFB and trim), the integrator's resistor network
+`layout/` that takes its drawing primitives from `layout/draw.tcl`: the OTA core (alkor_ota: OTA, CMFB and trim), the integrator's resistor network
 with its switches and capacitors (alkor_rnet), the comparator (alkor_comp), the flip-flop
 with the DAC drivers (alkor_dac) and the bias (alkor_bias). Every loop bench simulates
 their extracted netlists, and the kit's buffers and inverters from their cell netlists.
