@@ -1,4 +1,4 @@
-alkor conversion, 128 clocks at vind
+alkor first conversion after power-up with the clock stopped, 128 clocks at vind
 .include $ROOT/spice/alkor_mod.spice
 .include $ROOT/spice/alkor_top.spice
 .model alkor_ctrl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/sim/alkor_ctrl_cosim.vvp"]

@@ -1,6 +1,7 @@
 * conversion bench body, included by conv.sp and conv1024.sp with the controller and its length
 .param vind=0
 .param rsource=1k
+.param held=0
 
 * supplies and reference through their source impedance, bypassed at the pins
 vsupply vdds 0 {vdd}
@@ -29,10 +30,15 @@ vcalen cal_en 0 0
 xtop vinp vinn clk rst_n cal_en outp outn cal trim4 trim3 trim2 trim1 trim0
 + data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 valid overrange vref vdd 0 alkor_top
 
-* the integrator has no dc path of its own, so it starts discharged, with its outputs at the
-* output common mode and the virtual grounds at the input common mode
-.ic v(outp)={vdd/2} v(outn)={vdd/2} v(xtop.xmod.vgp)={vref/2} v(xtop.xmod.vgn)={vref/2}
+* power-up with the clock stopped: these lines only choose which of its two stable states the
+* flip-flop's master latch takes in the operating point, and the comparator latch agrees with it;
+* the held bit drives the dac, and with no dc path of its own the integrator sits clipped on that
+* bit's side
+.ic v(xtop.xmod.xdac.master)={held*vdd} v(xtop.xmod.xdac.masterb)={(1-held)*vdd}
+.ic v(xtop.xmod.xdac.slave)={held*vdd} v(xtop.xmod.xdac.slaveb)={(1-held)*vdd}
+.ic v(xtop.xmod.q)={held*vdd} v(xtop.xmod.qb)={(1-held)*vdd}
 .csparam vind={vind}
+.csparam held={held}
 .csparam vref={vref}
 .csparam vdd={vdd}
 .csparam clocks={clocks}
@@ -45,8 +51,18 @@ set wr_vecnames
 set numdgt=15
 save vsupply#branch vrefsrc#branch valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 overrange
 save v(outp) v(outn) v(xtop.xmod.vgp) v(xtop.xmod.vgn) v(xtop.bit)
-let stop = 2.5u + (32 + clocks) * 500n
-tran 2n $&stop
+
+* the run ends when valid falls after the first conversion; the limit, past the controller's
+* longest wait, only ends a run in which valid never comes
+stop when v(valid) > 0.5
+let limit = 2.5u + (1056 + 2 * clocks) * 500n
+* steps of up to 10 ns between the edges: against 2 ns they moved the corrected count by 1e-5
+* and saved a fifth of the time, and 100 ns stopped on a time step too small
+tran 2n $&limit 0 10n
+delete all
+stop when v(valid) < 0.5
+resume
+let stop = time[length(time) - 1]
 
 meas tran tvalid when v(valid)=0.5 rise=1
 let average_end = stop - 1.5u
@@ -76,6 +92,9 @@ echo "valid_us = $&tvalid_us"
 echo "clocks = $&clocks" > conv_count.txt
 echo "count = $&count" >> conv_count.txt
 echo "count_ideal = $&ideal" >> conv_count.txt
+let start_bit = v(xtop.bit)[0] / vdd
+echo "held = $&held" >> conv_count.txt
+echo "start_bit = $&start_bit" >> conv_count.txt
 let outp = v(outp)
 let outn = v(outn)
 let vgp = v(xtop.xmod.vgp)

@@ -9,7 +9,7 @@ FIRST_RISE = 250e-9
 
 
 def deck_figures(path):
-    """The count and the ideal count that the deck wrote."""
+    """The count, the ideal count and the start of the flip-flop that the deck wrote."""
     figures = {}
     try:
         with open(path) as handle:
@@ -22,9 +22,12 @@ def deck_figures(path):
         raise MeasureError("%s: %s" % (path, error.strerror))
     except ValueError:
         raise MeasureError("%s: a figure is not a number" % path)
-    for name in ("clocks", "count", "count_ideal"):
+    for name in ("clocks", "count", "count_ideal", "held", "start_bit"):
         if name not in figures:
             raise MeasureError("%s: no %s" % (path, name))
+    if abs(figures["start_bit"] - figures["held"]) > 0.1:
+        raise MeasureError("%s: the flip-flop started at %g of vdd, not at the held bit %g"
+                           % (path, figures["start_bit"], figures["held"]))
     return figures
 
 
@@ -64,6 +67,8 @@ def measure(folder=None):
              in zip(columns["outp"], columns["outn"], columns["vgp"], columns["vgn"])]
     decided = at(times, state, (first - 0.5) * CLOCK)
     return [
+        ("state_start_mv", 1e3 * state[0]),
+        ("first_counted_clock", first),
         ("state_decided_mv", 1e3 * decided),
         ("state_first_mv", 1e3 * edges[0]),
         ("state_last_mv", 1e3 * edges[-1]),

@@ -5,7 +5,6 @@ module ctrl_tb;
     localparam int CAL_CLOCKS = 8192;
     localparam int CONV_CLOCKS = 1024;
     localparam int DISCARD_CLOCKS = 32;
-    localparam int RECOVER_CLOCKS = 64;
     localparam int HALF = CAL_CLOCKS / 2;
     localparam logic [4:0] TRIM_MID = 5'b10000;
     localparam int MAX_CONVERSIONS = 16;
@@ -28,6 +27,9 @@ module ctrl_tb;
 
     localparam real PLUS_0V3 = (1.0 + 0.3 / VREF) / 2.0;
     localparam real PLUS_0V6 = (1.0 + 0.6 / VREF) / 2.0;
+    localparam real MINUS_0V6 = (1.0 - 0.6 / VREF) / 2.0;
+    localparam real PLUS_0V85 = (1.0 + 0.85 / VREF) / 2.0;
+    localparam real MINUS_0V85 = (1.0 - 0.85 / VREF) / 2.0;
     localparam real MINUS_0V45 = (1.0 - 0.45 / VREF) / 2.0;
     localparam real PLUS_0V8 = (1.0 + 0.8 / VREF) / 2.0;
 
@@ -47,7 +49,7 @@ module ctrl_tb;
 
     alkor_ctrl #(
         .CONV_CLOCKS(CONV_CLOCKS), .CAL_CLOCKS(CAL_CLOCKS),
-        .DISCARD_CLOCKS(DISCARD_CLOCKS), .RECOVER_CLOCKS(RECOVER_CLOCKS)
+        .DISCARD_CLOCKS(DISCARD_CLOCKS)
     ) ctrl (
         .clk(clk), .rst_n(rst_n), .cal_en(cal_en), .bit_in(bit_out),
         .trim(trim), .cal(cal), .data(data), .valid(valid), .busy(busy), .overrange(overrange)
@@ -110,6 +112,7 @@ module ctrl_tb;
     int conversion_first [MAX_CONVERSIONS];
     int conversion_last [MAX_CONVERSIONS];
     int conversion_ones [MAX_CONVERSIONS];
+    int conversion_wait [MAX_CONVERSIONS];
     int conversions;
     logic [9:0] reported_data [MAX_CONVERSIONS];
     logic reported_over [MAX_CONVERSIONS];
@@ -405,33 +408,59 @@ module ctrl_tb;
         if (reporting && seen_busy !== 1'b0) clock_wrong(BUSY_WRONG, "busy high after the first conversion");
     endtask
 
-    // 1024 clocks a window, after 32 discarded clocks at the start and 64 after a window over range
-    task automatic convert(input int number, input int settle);
+    // 1024 clocks a window, after 32 discarded clocks at the start and after a window over range.
+    // A window that starts before the bit has changed since such a wait began starts again after the
+    // bit's first change. waited clocks of the first wait have passed already, and a step offset
+    // counts from the first clock after the conversion before.
+    task automatic convert(input int number, input int waited);
         int count;
+        int clocks;
+        int settle;
+        int wait_start;
+        logic changed;
+        logic previous;
         if (conversions + number > MAX_CONVERSIONS) $fatal(1, "ctrl_tb: more than %0d conversions", MAX_CONVERSIONS);
+        settle = DISCARD_CLOCKS - waited;
+        clocks = waited;
+        changed = 1'b0;
+        previous = seen_bit;
         repeat (number) begin
-            if (conversions == step_conversion) begin
-                if (step_offset < -settle) $fatal(1, "ctrl_tb: step before the settling clocks");
-                step_clock = clock_count + settle + 1 + step_offset;
-            end
+            wait_start = clock_count + 1 - clocks;
+            if (conversions == step_conversion) step_clock = wait_start + step_offset;
             repeat (settle) begin
                 tick();
                 conversion_clock();
+                if (clocks > 0 && seen_bit !== previous) changed = 1'b1;
+                previous = seen_bit;
+                clocks++;
             end
             count = 0;
+            clocks = 0;
             conversion_first[conversions] = clock_count + 1;
-            repeat (CONV_CLOCKS) begin
+            while (clocks < CONV_CLOCKS) begin
                 tick();
                 conversion_clock();
-                count += seen_bit;
+                if (!changed && seen_bit !== previous) begin
+                    changed = 1'b1;
+                    count = 0;
+                    clocks = 0;
+                    conversion_first[conversions] = clock_count + 1;
+                end else begin
+                    count += seen_bit;
+                    clocks++;
+                end
+                previous = seen_bit;
             end
+            conversion_wait[conversions] = conversion_first[conversions] - wait_start;
             conversion_last[conversions] = clock_count;
             conversion_ones[conversions] = count;
             conversions++;
             pending = 1'b1;
             pending_data = (count > 1023) ? 10'd1023 : count[9:0];
             pending_over = count == 0 || count == CONV_CLOCKS;
-            settle = pending_over ? RECOVER_CLOCKS : 0;
+            settle = pending_over ? DISCARD_CLOCKS : 0;
+            clocks = 0;
+            if (pending_over) changed = 1'b0;
         end
         tick();
         conversion_clock();
@@ -456,13 +485,13 @@ module ctrl_tb;
         first_clock();
         calibrate();
         finish_search();
-        convert(number, DISCARD_CLOCKS - 1);
+        convert(number, 1);
     endtask
 
     task automatic uncalibrated_run(input int number);
         release_reset();
         first_clock();
-        convert(number, DISCARD_CLOCKS);
+        convert(number, 0);
     endtask
 
     // judgements after a run
@@ -624,7 +653,7 @@ module ctrl_tb;
         first_clock();
         calibrate();
         finish_search();
-        convert(3, DISCARD_CLOCKS - 1);
+        convert(3, 1);
         judge_search();
         if (run_level < 0.0 || run_level > 1.0) judge_over_range(run_level, 2);
         else judge_conversions(run_level, 0);
@@ -641,10 +670,11 @@ module ctrl_tb;
         end_case();
     endtask
 
-    task automatic step_case(input real over, input int conversion, input int offset);
+    task automatic step_case(input real over, input int conversion, input int offset, input real level);
         int last_over;
         int settled;
-        begin_case($sformatf("step from x %.2f to +0.6 V at clock %0d of conversion %0d", over, offset, conversion + 1));
+        begin_case($sformatf("step from x %.2f to x %.4f at clock %0d after conversion %0d", over, level, offset,
+                             conversion));
         typical_model();
         linear_table(0.357e-3);
         x = over;
@@ -652,22 +682,46 @@ module ctrl_tb;
         assert_reset(4);
         step_conversion = conversion;
         step_offset = offset;
-        step_x = PLUS_0V6;
+        step_x = level;
         calibrated_run(8);
         judge_search();
 
-        // over range before the step, and read correctly once the window starts 64 clocks after it
+        // over range before the step, and read correctly in every window that starts after it
         last_over = -1;
         settled = 0;
         for (int index = 0; index < conversions; index++) begin
             if (conversion_last[index] <= step_clock) last_over = index;
-            if (conversion_first[index] > step_clock + RECOVER_CLOCKS) begin
-                if (settled == 0) judge_conversions(PLUS_0V6, index);
+            if (conversion_first[index] > step_clock) begin
+                if (settled == 0) begin
+                    judge_conversions(level, index);
+                    if (index < reported)
+                        case_note = {case_note, $sformatf(", first conversion after the step read %0d against %.2f",
+                                                          reported_data[index], conversion_mean(level, held_trim))};
+                end
                 settled++;
             end
         end
         judge_over_range(over, last_over);
         expect_true(settled >= 4, $sformatf("only %0d settled conversions", settled));
+        end_case();
+    endtask
+
+    // the clock stopped with the bit held, so the integrator sits clipped on the side that the held
+    // bit drives it to, and the first decision changes the bit
+    task automatic clipped_start_case(input real level, input int side);
+        string side_name;
+        side_name = (side > 0) ? "high" : "low";
+        begin_case($sformatf("integrator clipped %s at release with cal_en low, x %.4f", side_name, level));
+        typical_model();
+        linear_table(0.357e-3);
+        x = level;
+        cal_en = 1'b0;
+        assert_reset(4);
+        model.v = side * model.swing;
+        model.bit_out = side < 0;
+        uncalibrated_run(3);
+        judge_conversions(level, 0);
+        case_note = {case_note, $sformatf(", first count after %0d clocks", conversion_wait[0])};
         end_case();
     endtask
 
@@ -809,11 +863,30 @@ module ctrl_tb;
         over_range_case("over range x 1.60 until release", 1.6, 0.5);
 
         // over range, then +0.6 V during conversions
-        step_case(1.25, 2, -40);
-        step_case(1.25, 2, 0);
-        step_case(1.25, 2, 500);
-        step_case(1.25, 2, 1000);
-        step_case(-0.3, 2, 500);
+        // over range, then back in range in the wait before conversion 3 or in its window, which
+        // starts 32 clocks after conversion 2; near full scale the integrator takes 220 clocks to
+        // come back
+        step_case(1.25, 2, 24, PLUS_0V6);
+        step_case(1.25, 2, DISCARD_CLOCKS, PLUS_0V6);
+        step_case(1.25, 2, DISCARD_CLOCKS + 500, PLUS_0V6);
+        step_case(1.25, 2, DISCARD_CLOCKS + 1000, PLUS_0V6);
+        step_case(-0.3, 2, DISCARD_CLOCKS + 500, PLUS_0V6);
+        step_case(1.25, 2, 24, PLUS_0V85);
+        step_case(1.25, 2, DISCARD_CLOCKS + 600, PLUS_0V85);
+        step_case(1.25, 2, DISCARD_CLOCKS + 1000, PLUS_0V85);
+        step_case(-0.3, 2, DISCARD_CLOCKS + 500, MINUS_0V85);
+
+        // clipped at release on either side, as after power-up with the clock stopped
+        clipped_start_case(PLUS_0V6, 1);
+        clipped_start_case(PLUS_0V6, -1);
+        clipped_start_case(0.5, 1);
+        clipped_start_case(0.5, -1);
+        clipped_start_case(MINUS_0V6, 1);
+        clipped_start_case(MINUS_0V6, -1);
+        clipped_start_case(PLUS_0V85, 1);
+        clipped_start_case(PLUS_0V85, -1);
+        clipped_start_case(MINUS_0V85, 1);
+        clipped_start_case(MINUS_0V85, -1);
 
         reset_calibration_case();
         reset_conversion_case(PLUS_0V3, 1'b1);

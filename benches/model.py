@@ -87,6 +87,9 @@ def conv_deck(vind, clocks):
         '.model alkor_ctrl_model d_cosim simulation="ivlng" sim_args=["%s"]' % COSIM[clocks],
         ".param clocks=%d" % clocks,
         body,
+        "* the integrator starts discharged, so that the count starts after the shortest wait; the",
+        "* model starts from the state at which the transistors decided their first counted bit",
+        ".ic v(outp)={vdd/2} v(outn)={vdd/2} v(xtop.xmod.vgp)={vref/2} v(xtop.xmod.vgn)={vref/2}",
         ".end",
         "",
     ])

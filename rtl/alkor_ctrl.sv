@@ -3,8 +3,7 @@
 module alkor_ctrl #(
     parameter int CONV_CLOCKS = 1024,
     parameter int CAL_CLOCKS = 8192,
-    parameter int DISCARD_CLOCKS = 32,
-    parameter int RECOVER_CLOCKS = 64
+    parameter int DISCARD_CLOCKS = 32
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -30,7 +29,13 @@ module alkor_ctrl #(
     logic [2:0] state;
     logic [COUNT_WIDTH-1:0] clocks;
     logic [COUNT_WIDTH-1:0] ones;
-    logic [COUNT_WIDTH-1:0] settle_clocks;
+
+    // a clipped integrator holds the bit, so a conversion counts only once the bit has changed
+    // since reset or since a conversion that ended over range
+    logic previous_bit;
+    logic toggled;
+    logic changed;
+    logic changed_in_wait;
 
     // offset search
     logic [2:0] step;
@@ -50,12 +55,15 @@ module alkor_ctrl #(
     assign distance_old = (tried_ones > half) ? tried_ones - half : half - tried_ones;
     assign trial_bit = 5'b10000 >> step;
     assign over = (ones_next == '0) || (ones_next == COUNT_WIDTH'(CONV_CLOCKS));
+    assign toggled = bit_in != previous_bit;
+    assign changed_in_wait = (clocks != '0) && (changed || toggled);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= START;
-            settle_clocks <= COUNT_WIDTH'(DISCARD_CLOCKS);
             clocks <= '0;
+            previous_bit <= 1'b0;
+            changed <= 1'b0;
             ones <= '0;
             step <= '0;
             tried <= TRIM_MID;
@@ -75,8 +83,12 @@ module alkor_ctrl #(
                     cal <= cal_en;
                 end
 
+                // the first clock of a wait is not compared with the one before it, because after
+                // reset that bit may still be the one the flip-flop held while the clock was stopped
                 CAL_SETTLE, CONV_SETTLE: begin
-                    if (clocks + 1'b1 >= settle_clocks) begin
+                    previous_bit <= bit_in;
+                    changed <= changed_in_wait;
+                    if (clocks + 1'b1 >= COUNT_WIDTH'(DISCARD_CLOCKS)) begin
                         clocks <= '0;
                         ones <= '0;
                         state <= (state == CAL_SETTLE) ? CAL_COUNT : CONV_COUNT;
@@ -89,7 +101,6 @@ module alkor_ctrl #(
                     if (clocks + 1'b1 >= COUNT_WIDTH'(CAL_CLOCKS)) begin
                         clocks <= '0;
                         ones <= '0;
-                        settle_clocks <= COUNT_WIDTH'(DISCARD_CLOCKS);
                         state <= CAL_SETTLE;
                         step <= step + 1'b1;
                         if (step < 3'd5) begin
@@ -122,9 +133,16 @@ module alkor_ctrl #(
                     end
                 end
 
+                // the first change of a bit held since the wait began ends a clip, and the count
+                // starts again from there
                 CONV_COUNT: begin
                     busy <= 1'b0;
-                    if (clocks + 1'b1 >= COUNT_WIDTH'(CONV_CLOCKS)) begin
+                    previous_bit <= bit_in;
+                    if (!changed && toggled) begin
+                        changed <= 1'b1;
+                        clocks <= '0;
+                        ones <= '0;
+                    end else if (clocks + 1'b1 >= COUNT_WIDTH'(CONV_CLOCKS)) begin
                         clocks <= '0;
                         ones <= '0;
                         valid <= 1'b1;
@@ -132,7 +150,6 @@ module alkor_ctrl #(
                         overrange <= over;
                         // an over-range input leaves the integrator clipped, so the next count waits
                         if (over) begin
-                            settle_clocks <= COUNT_WIDTH'(RECOVER_CLOCKS);
                             state <= CONV_SETTLE;
                         end
                     end else begin

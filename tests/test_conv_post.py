@@ -25,7 +25,7 @@ def loop_bits(density, clocks, start=0.0):
 
 
 def write_conversion(folder, density, drift=0.0, count_shift=0, valid_clock=LAST, ideal=None,
-                     start=0.0):
+                     start=0.0, held=0, start_bit=None, lines=("clocks", "count", "count_ideal", "held", "start_bit")):
     bits = loop_bits(density, CLOCKS, start)
     rise = 250e-9 + valid_clock * CLOCK + 3e-9
 
@@ -35,10 +35,16 @@ def write_conversion(folder, density, drift=0.0, count_shift=0, valid_clock=LAST
     columns = integrator(bits, density, CHARGE, drift=drift, start=start * CHARGE, extra=(("valid", valid),))
     write_table(os.path.join(folder, "conv.dat"), columns)
     count = sum(bits[LAST - 127:LAST + 1]) + count_shift
+    figures = {
+        "clocks": 128,
+        "count": count,
+        "count_ideal": 128 * density if ideal is None else ideal,
+        "held": held,
+        "start_bit": held if start_bit is None else start_bit,
+    }
     with open(os.path.join(folder, "conv_count.txt"), "w") as handle:
-        handle.write("clocks = 128\n")
-        handle.write("count = %d\n" % count)
-        handle.write("count_ideal = %.6g\n" % (128 * density if ideal is None else ideal))
+        for name in lines:
+            handle.write("%s = %.6g\n" % (name, figures[name]))
     return count
 
 
@@ -91,6 +97,43 @@ class CorrectedCount(unittest.TestCase):
         self.assertAlmostEqual(figures["state_decided_mv"], expected, delta=0.5)
         self.assertGreater(abs(figures["state_decided_mv"] - figures["state_first_mv"]), 10.0)
 
+    def test_start_state_of_either_sign(self):
+        # a start far outside the loop's range, as a clipped integrator gives
+        for start in (2.5, -2.5):
+            with self.subTest(start=start):
+                _, figures = self.measure(0.5, start=start)
+                self.assertAlmostEqual(figures["state_start_mv"], 1e3 * CHARGE * start, delta=0.5)
+
+    def test_first_counted_clock(self):
+        _, figures = self.measure(0.3)
+        self.assertEqual(figures["first_counted_clock"], LAST - 127)
+
+    def test_either_held_bit(self):
+        for held in (0, 1):
+            with self.subTest(held=held):
+                _, figures = self.measure(0.3, held=held)
+                self.assertIn("count_corrected", figures)
+
+    def test_flip_flop_away_from_the_held_bit_fails(self):
+        for held, start_bit in ((1, 0.0), (0, 1.0), (1, 0.5)):
+            with self.subTest(held=held, start_bit=start_bit):
+                with tempfile.TemporaryDirectory() as folder:
+                    write_conversion(folder, 0.3, held=held, start_bit=start_bit)
+                    code, log, figures = run(folder)
+                self.assertNotEqual(code, 0)
+                self.assertIn("not at the held bit", log)
+                self.assertEqual(figures, {})
+
+    def test_missing_start_fails(self):
+        for missing in ("held", "start_bit"):
+            with self.subTest(missing=missing):
+                lines = [name for name in ("clocks", "count", "count_ideal", "held", "start_bit") if name != missing]
+                with tempfile.TemporaryDirectory() as folder:
+                    write_conversion(folder, 0.3, lines=lines)
+                    code, log, _ = run(folder)
+                self.assertNotEqual(code, 0)
+                self.assertIn("no %s" % missing, log)
+
     def test_error_against_the_ideal(self):
         _, figures = self.measure(5 / 6, ideal=106.0)
         self.assertAlmostEqual(figures["count_error_corrected"], 128 * 5 / 6 - 106.0, delta=0.01)
@@ -131,7 +174,7 @@ class CorrectedCount(unittest.TestCase):
         with tempfile.TemporaryDirectory() as folder:
             write_conversion(folder, 0.3)
             with open(os.path.join(folder, "conv_count.txt"), "w") as handle:
-                handle.write("clocks = 128\ncount = 38\ncount_ideal = x\n")
+                handle.write("clocks = 128\ncount = 38\ncount_ideal = x\nheld = 0\nstart_bit = 0\n")
             code, log, _ = run(folder)
         self.assertNotEqual(code, 0)
 

@@ -109,8 +109,9 @@ class RunFolder:
     def open(self):
         return datasheet.Run(self.run, self.config)
 
-    def conversion(self, corner, vind, corrected, error=None, clocks=CLOCKS, count_ideal=None):
-        path = os.path.join(self.run, "spec", "conv", "%s_vind_%s" % (corner, vind))
+    def conversion(self, corner, vind, corrected, error=None, clocks=CLOCKS, count_ideal=None, held=None):
+        point = "%s_vind_%s" % (corner, vind) if held is None else "%s_held_%s_vind_%s" % (corner, held, vind)
+        path = os.path.join(self.run, "spec", "conv", point)
         count_ideal = ideal(vind, clocks) if count_ideal is None else count_ideal
         error = corrected - count_ideal if error is None else error
         write(os.path.join(path, "conv_count.txt"),
@@ -355,13 +356,15 @@ class RowsOfARun(unittest.TestCase):
 
 class Conversions(unittest.TestCase):
 
-    def folder_with(self, folder, changes=None):
+    def folder_with(self, folder, changes=None, held_one=()):
         changes = changes or {}
         runs = RunFolder(folder)
         for corner in ("tt", "slow", "fast"):
             for vind in (-0.6, 0.0, 0.6):
                 options = changes.get((corner, vind), {})
                 runs.conversion(corner, vind, options.pop("corrected", ideal(vind) + 0.1), **options)
+        for corner, vind, corrected, options in held_one:
+            runs.conversion(corner, vind, corrected, held=1, **options)
         return runs.open()
 
     def test_corrected_counts_by_corner_and_level(self):
@@ -370,6 +373,17 @@ class Conversions(unittest.TestCase):
             self.assertAlmostEqual(found["slow"][0.6][0], 107.0, places=6)
             self.assertAlmostEqual(found["tt"][-0.6][0], ideal(-0.6) + 0.1, places=4)
             self.assertEqual(found["fast"][0.0][1], CLOCKS)
+
+    def test_runs_with_a_one_held_are_left_out(self):
+        with tempfile.TemporaryDirectory() as folder:
+            found = self.folder_with(folder, held_one=[("slow", 0.6, 110.0, {})]).conversions()
+            self.assertAlmostEqual(found["slow"][0.6][0], ideal(0.6) + 0.1, places=2)
+
+    def test_inconsistent_run_with_a_one_held_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            run = self.folder_with(folder, held_one=[("tt", 0.0, 64.3, {"error": 0.9})])
+            with self.assertRaises(DatasheetError):
+                run.conversions()
 
     def test_inconsistent_or_missing_conversions_fail(self):
         for change in ({("tt", 0.0): {"corrected": 64.3, "error": 0.9}},

@@ -460,13 +460,15 @@ class Run:
         return ", ".join(words) + extra
 
     def conversions(self):
-        """{corner: {vind: (corrected count, clocks)}} from the conversion runs."""
+        """{corner: {vind: (corrected count, clocks)}} from the conversion runs that start with the
+        flip-flop holding a zero; the runs with a one held are checked alike and left out."""
         found = {}
         for point in self.bench_points("conv"):
-            match = re.fullmatch(r"(\w+?)_vind_(\S+)", point)
+            match = re.fullmatch(r"(\w+?)(_held_(\S+?))?_vind_(\S+)", point)
             if not match:
                 raise DatasheetError("unexpected conv run %s" % point)
-            corner, vind = match.group(1), finite(match.group(2), "vind of %s" % point)
+            corner, vind = match.group(1), finite(match.group(4), "vind of %s" % point)
+            held = finite(match.group(3), "held bit of %s" % point) if match.group(2) else 0
             folder = self.bench_folder("conv", point)
             vref = vref_of(self.config, corner)
             clocks = printed_file(os.path.join(folder, "conv_count.txt"), "clocks")
@@ -478,7 +480,8 @@ class Run:
             if self.clocks not in (None, clocks):
                 raise DatasheetError("the conversions differ in length")
             self.clocks = clocks
-            found.setdefault(corner, {})[vind] = (corrected, clocks)
+            if held == 0:
+                found.setdefault(corner, {})[vind] = (corrected, clocks)
         for corner in CORNERS:
             levels = found.get(corner, {})
             for vind in (LOW, ZERO, HIGH):
@@ -536,7 +539,10 @@ def characteristics(run):
         Line("Resolution", "", str(bits), "", "", "bit", "controller RTL"),
         Line("Conversion time, %d clocks at 2 MHz" % conversion_clocks, "",
              number(1e6 * conversion_clocks / CLOCK_HZ), "", "", "us", "controller RTL"),
-        row_line(run, "Count error at 128 clocks, at -0.6, 0 and +0.6 V", "count", "worst"),
+        row_line(run, "Count error at 128 clocks, at -0.6, 0 and +0.6 V, a zero held at power-up", "count",
+                 "worst"),
+        row_line(run, "Count error at 128 clocks, at -0.6, 0 and +0.6 V, a one held at power-up",
+                 "count_held_one", "worst"),
         row_line(run, "Count error corrected by the integrator state, at -0.6, 0 and +0.6 V",
                  "count_corrected", "worst"),
     ]
@@ -851,7 +857,9 @@ def document(run, lines, curves, commit, changed, dirty, when):
         "The gain error is the slope of the corrected count between -0.6 V and +0.6 V against the ideal "
         "slope of %d counts per 2 vref, and the offset error is the corrected count at 0 V less %d, "
         "referred to the input. Both come from the %d-clock conversion bench, which runs with "
-        "calibration off (trim code 10000), so the offset error holds the OTA offset of that code. The "
+        "calibration off (trim code 10000), so the offset error holds the OTA offset of that code. Each "
+        "conversion bench run is the first conversion after power-up with the clock stopped, with the "
+        "flip-flop holding a zero or a one and the integrator clipped on that bit's side. The "
         "start-up time is counted from the moment the supply ramp passes 1.08 V, and a negative value "
         "means that the bias had settled before. No noise figure is given, because every bench is a "
         "noiseless transient or DC run and no .noise estimate was made."

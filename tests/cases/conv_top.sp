@@ -48,4 +48,16 @@ xmod vss standin_mod
 .subckt standin_mod vss
 rvgp vgp vss 1meg
 rvgn vgn vss 1meg
+
+* the comparator and flip-flop latches that the bench sets at power-up
+rq q vss 1meg
+rqb qb vss 1meg
+xdac vss standin_dac
+.ends
+
+.subckt standin_dac vss
+rmaster master vss 1meg
+rmasterb masterb vss 1meg
+rslave slave vss 1meg
+rslaveb slaveb vss 1meg
 .ends
