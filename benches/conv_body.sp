@@ -52,12 +52,14 @@ set numdgt=15
 save vsupply#branch vrefsrc#branch valid data9 data8 data7 data6 data5 data4 data3 data2 data1 data0 overrange
 save v(outp) v(outn) v(xtop.xmod.vgp) v(xtop.xmod.vgn) v(xtop.bit)
 
-* the run ends when valid falls after the first conversion; the limit, past the controller's
-* longest wait, only ends a run in which valid never comes
+* the run ends when valid falls after the first conversion; the limit, past the latest valid
+* that a count started again at its last clock can give, only ends a run in which valid never
+* comes
 stop when v(valid) > 0.5
-let limit = 2.5u + (1056 + 2 * clocks) * 500n
+let limit = 2.5u + (64 + 2 * clocks) * 500n
 * steps of up to 10 ns between the edges: against 2 ns they moved the corrected count by 1e-5
-* and saved a fifth of the time, and 100 ns stopped on a time step too small
+* and saved a fifth of the time, and 25 ns stopped three of eighteen runs on a time step too
+* small
 tran 2n $&limit 0 10n
 delete all
 stop when v(valid) < 0.5

@@ -71,12 +71,12 @@ class ConversionMeasurement(unittest.TestCase):
         self.assertAlmostEqual(figures["valid_us"], 160.0, delta=0.01)
 
     def test_missing_valid_fails(self):
-        # valid after the run's limit of 658.5 us: every read of the data fails, and with no
+        # valid after the run's limit of 162.5 us: every read of the data fails, and with no
         # valid strobe no count is printed
         for vind in (-0.6, 0.0, 0.6):
             with self.subTest(vind=vind):
-                code, log, figures = conv_bench(vind=vind, conv_valid_rise=700e-6,
-                                                conv_valid_fall=701e-6)
+                code, log, figures = conv_bench(vind=vind, conv_valid_rise=170e-6,
+                                                conv_valid_fall=171e-6)
                 self.assertRegex(log, r"meas tran level find v\(data0\) .* failed!")
                 self.assertNotIn("valid_us", figures)
                 failed = (code != 0 or "count_error" not in figures
@@ -84,7 +84,7 @@ class ConversionMeasurement(unittest.TestCase):
                 self.assertTrue(failed, log)
 
     def test_missing_valid_gives_no_count(self):
-        code, log, figures = conv_bench(conv_valid_rise=700e-6, conv_valid_fall=701e-6)
+        code, log, figures = conv_bench(conv_valid_rise=170e-6, conv_valid_fall=171e-6)
         self.assertTrue(code != 0 or "count" not in figures, log)
 
     def test_garbled_top_fails(self):
