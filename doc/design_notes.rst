@@ -172,9 +172,11 @@ The first build's slow-corner count errors of +1.67 and +1.33 at -0.6 and +0.6 V
 partly from the bench. With only the outputs given an initial condition, the operating
 point put the virtual grounds at the mean of their input and DAC voltages, 0.225 V and
 0.675 V, so the integrator started 0.45 V from its range and was still 2.2 count charges
-away when counting began 32 clocks later at -0.6 V. The integrator now starts discharged,
-with its virtual grounds at vref/2, as it does at power-up. The same bench on the first
-build's schematics then reads +0.67 and +0.33 counts at slow.
+away when counting began 32 clocks later at -0.6 V. The integrator then started discharged,
+with its virtual grounds at vref/2, and the same bench on the first build's schematics read
++0.67 and +0.33 counts at slow. A chip powered with its clock stopped starts clipped instead
+(First conversion after power-up read 5.33 counts off), and the conversion bench now starts
+that way.
 
 lin bench: state read at the outputs alone
 ------------------------------------------
@@ -691,3 +693,44 @@ the skew mostly delays the DAC pulse as a whole, and leaves both ends low togeth
 moment, a common-mode dip at the virtual grounds. A pure differential skew t moves a charge of
 (vref/2)/R x t; with 800 kohm per end at tt that is 0.56 uA, so 0.01 of a count (0.56 pC)
 needs about 10 ns.
+
+First conversion after power-up read 5.33 counts off
+----------------------------------------------------
+
+A chip powered before its clock runs holds the flip-flop's last bit, and the DAC drives the
+integrator into its clip on that bit's side. In the operating point with the clock stopped,
+at the slow corner and +0.6 V with a zero held, the integrator outputs sit at 0.025 V and
+1.080 V and the virtual grounds at 0.075 V and 0.825 V, the mean of their input and DAC
+voltages, so the capacitors hold 1.80 V of state against the 1.06 V that the outputs can
+swing. The first decision changes the bit, and the loop then returns by (1 - vind/vref)/2 of
+a count charge a clock, 18 mV at slow, so the bit changed again only at the rising edge at
+35.75 us. The controller counted from the edge at 17.75 us, after its 32 discarded clocks,
+and the first conversion read 112 against 106.67 (+5.33 counts). With a one held it read
+-5.33 counts at -0.6 V, and the other four cases at slow held within +-0.67 counts. These
+are runs of the conversion bench with this start at the slow corner, with the controller of
+5a9a419. The bench had started every conversion from a discharged integrator and never met
+the case.
+
+A count that starts before the bit has changed since reset, since the search or since an
+over-range conversion now starts again at the bit's first change. The first clock of the
+wait is not compared, because its bit may still be the one held while the clock was stopped.
+In the run of .ci/run on a fresh clone of 2d52a8b the same six cases at slow read within
++-0.67 counts, the count starting again at the edge at 36.25 us on the slow side. At tt the
+slow side counts from the edge at 25.25 us, and at the fast corner, where a count charge is
+315 mV, the bit changes within the 32 discarded clocks. At 0 V, where the loop returns as it does with cal
+high and no differential input, the bit changes within them at every corner, so the 32
+clocks that each step of the offset search discards cover the same return.
+
+The model clips its state at the output swing, so it leaves out the charge that the virtual
+grounds store while the outputs are clipped. With the typical parameters it returns from its
+clip at +0.6 V in 37 clocks of the wait, where the transistors at tt take 47.
+
+The waveforms of the slow run at +0.6 V with a zero held were read (integrator outputs,
+virtual grounds, bit and DAC ends). The virtual grounds come within 10 mV of each other by
+9.6 us, while the outputs are still on the rails. outp leaves its rail at 8.2 us and outn at
+11.1 us, the state falls at 19 mV a clock, and the bit and the DAC ends hold without a glitch
+until the state crosses zero at 35.15 us. Over the return the common mode of the outputs
+wanders from 560 to 610 mV and that of the virtual grounds from 437 to 474 mV. In the
+counted window the virtual grounds sit at most 9.5 mV apart with their common mode at 446 to
+452 mV, and the outputs span -83 to +17 mV differentially about an output common mode of 566
+to 571 mV.

@@ -146,10 +146,10 @@ run on the shortest bench that shows it, and each one that held is below with it
        conversion starts with about 41 extra ones at the slow corner, a reading 7 counts
        high with valid asserted and overrange low.
      - medium
-     - After a conversion that ends over range, alkor_ctrl discards 64 clocks before it
-       counts again.
-     - alkor_ctrl (RECOVER_CLOCKS); the controller and model case that steps from over
-       range to +0.6 V is pending with the controller bench
+     - After a conversion that ends over range, alkor_ctrl discards 32 clocks, and a count
+       that starts before the bit has changed since then starts again at its first change
+       (row 34).
+     - controller bench, steps from over range to +0.6 V and +0.85 V
 
 Review of the first build
 -------------------------
@@ -395,3 +395,22 @@ drawn and again before the DAC drivers and the bias.
        Bias currents 4.5 % low as drawn). The mirror fingers now have the schematic's width.
      - bias_step_ibias_p, bias_step_ibias_n and bias_step_vcm (alkor_bias configuration) at
        every corner
+
+Review of the start from power-up
+---------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Powered with its clock stopped, the integrator starts clipped, and the first
+       conversion read +5.33 counts at the slow corner.
+     - high
+     - A count restarts at the bit's first change after reset.
+     - count, count_held_one, controller bench

@@ -64,18 +64,30 @@ which alkor_top leaves unconnected.
 
 After reset the controller takes cal_en on the first clock, so every register resets to
 a constant. With cal_en high the search takes 1 + 6 x 8224 clocks (24.7 ms), or one step
-fewer when the fifth step ends at 11111 with a count at or below half. Where the rounding
+fewer when the fifth step ends at 11111 with a count at or below half. Each step discards
+32 clocks after the change of cal or of the trim code that starts it. Where the rounding
 step finds both counts equally far from half, it keeps the code measured in the fifth
-step. The controller discards 32 clocks after reset and after every change of cal or of the
-trim code, and 64 clocks after a conversion that ends over range, so that a clipped
-integrator has recovered before the next count. With cal_en low the trim code stays at
-10000. The offset search raises the code when the count lies below half, because a
-higher code raises the count.
+step. The offset search raises the code when the count lies below half, because a higher
+code raises the count. With cal_en low the trim code stays at 10000.
+
+Conversions follow one another without a gap, except that the controller discards 32
+clocks after reset, after the search and after a conversion that ends over range. A
+clipped integrator holds the bit, so a count that starts before the bit has changed since
+that wait began starts again at the bit's first change, once the integrator is back in its
+range. The first clock of the wait is not compared, because after reset its bit may still
+be the one that the flip-flop held while the clock was stopped. The first conversion after
+reset therefore starts counting 34 clocks after reset from a discharged integrator, and
+later from a clipped one. An input over range gives a conversion every 1056 clocks with
+overrange high.
 
 ## Results
 
-The figures below come from one whole run of `signoff run signoff/alkor.toml` on the
-commit 21b0552, which ended SIGNOFF PASS (logs in `build/signoff/alkor`). In every bench
+The figures below come from the run of `signoff run signoff/alkor.toml` inside `.ci/run` on
+a fresh clone of commit 2d52a8b, which ended SIGNOFF PASS (logs in `build/signoff/alkor`).
+Every conversion bench run is the first conversion after power-up with the clock stopped:
+the operating point has the flip-flop holding a zero (or a one, for the row of its own) and
+the integrator clipped on that bit's side, with 1.20 to 2.02 V of state across the
+integrating capacitors against about 0.18 V a count charge at tt. In every bench
 that contains them, all five analog blocks are simulated from their extracted layouts
 (layout/merge_fingers.py joins the fingers of each transistor, and every wiring
 capacitance and the resistors' body capacitance are kept). The kit's buffers and inverters
@@ -86,38 +98,47 @@ The rows are the specification's.
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
-| 128-cycle count error at -0.6, 0, +0.6 V | within +-2 counts | +0.67, 0, +0.33 | -0.33, 0, +0.33 | +0.67, 0, +0.33 | 1.33 counts | conv |
-| Supply current, vdd and vref, converting | at most 200 uA | 62.0 uA | | | 138 uA | conv |
+| 128-cycle count error at -0.6, 0, +0.6 V, a zero held at power-up | within +-2 counts | -0.33, +1, +0.33 | +0.67, 0, +0.33 | +0.67, 0, -0.67 | 1 count | conv |
+| Supply current, vdd and vref, converting | at most 200 uA | 61.9 uA | | | 138 uA | conv |
 | OTA DC gain | at least 55 dB | 61.2 dB | 62.8 dB | 59.9 dB | 4.9 dB | ota_ac |
 | Differential loop phase margin | at least 55 deg | 73.4 deg | 75.5 deg | 70.6 deg | 15.6 deg | stb |
 | CMFB loop phase margin | at least 55 deg | 85.9 deg | 88.5 deg | 81.6 deg | 26.6 deg | stb |
 | Bias settled after the supply reaches 1.08 V | at most 10 us | -41.0 us | -42.4 us | -38.3 us | 48 us | startup |
 | Residual offset after trim, 30 samples, worst | at most 2 mV | 0.36 mV | 0.35 mV | 0.56 mV | 1.44 mV | trim |
 | Offset before trim, 30 samples, worst | reported | 1.37 mV | 1.24 mV | 1.59 mV | | trim |
-| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.114 LSB | 0.166 LSB | 0.145 LSB | 1.33 LSB | model |
+| INL at 10 bits, 129 levels, from the model | at most 1.5 LSB | 0.123 LSB | 0.156 LSB | 0.145 LSB | 1.34 LSB | model |
 | DNL at 10 bits, 4096 levels, from the model (stretch) | at most 0.5 LSB | 0.179 LSB | 0.180 LSB | 0.178 LSB | 0.32 LSB | model |
 | Model against transistors, 128-cycle count at +0.6 V | within +-1 count | 0 | 0 | 0 | 1 count | model |
 | Controller bench around the model, failed checks | 0 | 0 | | | | controller |
 | Controller outputs unknown after reset | 0 | 0 | | | | controller |
 | Controller setup slack, slow and fast Liberty, 5% derate | at least 0 | 395.5 ns, 398.0 ns | | | 395.5 ns | flow |
-| Controller hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.350 ns, 0.104 ns | | | 0.104 ns | flow |
+| Controller hold slack, slow and fast Liberty, 5% derate | at least 0 | 0.392 ns, 0.126 ns | | | 0.126 ns | flow |
 | Controller detailed-routing violations | 0 | 0 | | | | flow |
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | tt | slow | fast | Margin | Run |
 |---|---|---|---|---|---|---|
-| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.053 LSB | 0.020 LSB | 0.106 LSB | 0.39 LSB | lin |
-| Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.11, +0.05, -0.01 | +0.09, +0.04, -0.02 | +0.16, +0.07, -0.03 | 0.84 counts | conv |
-| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.114 LSB | | | 1.39 LSB | model_inl |
+| 128-cycle count error at -0.6, 0, +0.6 V, a one held at power-up | within +-2 counts | -0.33, 0, +0.33 | -0.33, 0, -0.67 | +0.67, 0, -0.67 | 1.33 counts | conv |
+| Front-end transfer error against the end-point line (lin_inl) | at most 0.5 LSB | 0.051 LSB | 0.025 LSB | 0.105 LSB | 0.39 LSB | lin |
+| Count corrected by the integrator state at -0.6, 0, +0.6 V | within +-1 count | +0.12, +0.03, +0.02 | +0.04, +0.04, +0.03 | +0.14, +0.07, -0.02 | 0.86 counts | conv |
+| INL from the model's block simulations, without the conversion | at most 1.5 LSB | 0.123 LSB | | | 1.38 LSB | model_inl |
 | Residual offset at 105 C, code chosen at -40 C, 30 samples | at most 2 mV | 0.87 mV | 1.23 mV | 0.91 mV | 0.77 mV | trim |
 | Trim step at the OTA input, 30 samples | | 0.70 to 0.75 mV | 0.51 to 0.57 mV | 0.93 to 0.98 mV | | trim |
 | Comparator decision at 1 mV overdrive | at most 50 ns | 1.46 ns | 4.11 ns | 0.93 ns | 45.9 ns | comp |
 | Comparator sign and DAC levels | pass | pass | pass | pass | | comp |
 | Trim direction (code 31 raises the count) | pass | pass | pass | pass | | trimdir |
 | Calibration leakage as offset, full-scale input | at most 100 uV | 0.008 uV | 0.002 uV | 0.004 uV | 99.99 uV | calleak |
-| Input common mode of the gain bench | 0.44 to 0.46 V | 0.457 V | 0.457 V | 0.456 V | 2.6 mV | ota_ac |
+| Input common mode of the gain bench | 0.44 to 0.46 V | 0.457 V | 0.456 V | 0.456 V | 2.6 mV | ota_ac |
 | LU.b and wide-metal spacing violations on the five drawn blocks | 0 | 0 | | | | rules |
+
+On the side from which the loop returns slowly (+0.6 V with a zero held, -0.6 V with a one
+held) the bit first changed after the 32 discarded clocks at slow and tt, and the count
+started again 37 clocks later at slow and 15 clocks later at tt. At the fast corner and at
+0 V the bit changed within the 32 clocks. The controller bench around the model reads the
+first conversion after an input over range that comes back to +0.85 V as 995 against
+994.64, and with the integrator clipped at reset the model needs 218 clocks at +0.85 V before
+the count starts.
 
 The model's INL includes a floor of about 0.2 LSB from the integrator state at the ends of
 each level's window, which the mean code does not count (design notes, DNL floor of the
@@ -125,7 +146,7 @@ model sweep), so it moves by a few hundredths of an LSB between builds that chan
 block simulations; it read 0.190, 0.195 and 0.118 LSB at tt, slow and fast with the first
 drawing of the DAC drivers (commit d4eb0a0). The lin bench also prints the peak separation
 of the virtual grounds (14, 11 and 19 mV at tt, slow and fast) and their peak common-mode
-excursion (10, 7 and 8 mV). The slow corner is ss, 1.08 V, -40 C with wcs passives and the
+excursion (10, 6 and 7 mV). The slow corner is ss, 1.08 V, -40 C with wcs passives and the
 fast corner ff, 1.32 V, 105 C with bcs passives. The crossing corners between them (cold
 and hot at each supply, passives against transistors) and a 1024-clock conversion at slow
 and -0.6 V are in Crossing corners, in `doc/`. The lowest OTA gain found there is 57.1 dB
@@ -135,9 +156,8 @@ row of `signoff/alkor_ota.toml`.
 Each drawn block has a configuration of its own, which judges it alone: zero DRC errors in
 the kit's deck, an LVS match, the extraction, and one row at every corner that its drawing
 can spoil, simulated on the kit's own extraction. The limits of alkor_ota come from the
-specification, and those of the other four are the project's own. alkor_ota, alkor_rnet
-and alkor_comp ended SIGNOFF PASS on commit 8c6d630, alkor_bias on commit d4eb0a0 and
-alkor_dac on commit 21b0552.
+specification, and those of the other four are the project's own. All five ended SIGNOFF
+PASS in the run of `.ci/run` on commit 2d52a8b, with the figures below.
 
 | Block | Row | Limit | tt | slow | fast | Run |
 |---|---|---|---|---|---|---|
@@ -203,7 +223,7 @@ search chooses, and the two agree within 0.064 mV at the OTA input at every code
 A fresh clone needs no set-up beyond the tools below. Two commands do everything:
 
 ```
-make typ      # converts -0.6, 0 and +0.6 V at 27 C and prints the three counts
+make typ      # converts -0.6, 0 and +0.6 V at 27 C from power-up, a zero and then a one held, and prints the counts
 make check    # the project's tests, then signoff run on every configuration in signoff/
 ```
 
@@ -251,30 +271,19 @@ their reason and parts of the specification that are not built yet.
 
 ## CPU time
 
-One conversion bench run (alkor_top with the controller in d_cosim, 82.5 us of transient
-from a settled operating point) at tt and 0 V, taken from the whole run of eb35b10 and
-rerun alone under `/usr/bin/time`, took 314 s of CPU on one thread with the OTA, the
-resistor network and the comparator extracted, and 302 s with the network and the
-comparator from their schematics, so drawing those two blocks costs the loop benches about
-4%. The model bench's conversion is the same deck at +0.6 V, and its 4096-level DNL sweep
-takes about 2.5 minutes of CPU a corner in Icarus. The whole run of
-`signoff run signoff/alkor.toml` on d4eb0a0, with all five blocks extracted, took 20.5
-minutes of wall time and 118.7 minutes of CPU (user and system, under `/usr/bin/time`) on 8
-cores, while the project's tests and one run of the DAC drivers' configuration shared the
-cores for part of it. The run of the results above, on 21b0552, was held to 6 cores beside
-the 2-core CI run below, and took 20.6 minutes of wall time and 101.6 minutes of CPU. The whole run on eb35b10, with three blocks
-extracted, took 35.5 minutes and 118.8 CPU minutes beside the calibration check. The three block configurations took 52.7, 38 and 21 s of wall
-time and 91, 62 and 41 s of CPU on commit 8c6d630. The project's tests took 3.0 minutes
-of wall time and CPU on eb35b10, and 4.0 minutes with the tests of the two new benches,
-on a shared machine. One whole run of `signoff/alkor.toml` on an earlier working tree,
-with only the OTA drawn, held to 2 cores with taskset, took about 37 minutes of wall time.
-`.ci/run` on a fresh clone of commit 885c8c0 (three blocks drawn), with an empty HOME, took
-1442 s of wall time and 127.0 minutes of CPU (user and system) on 8 cores. On a fresh clone
-of commit 8c9c992, with all five blocks drawn and held to 2 cores with `taskset -c 0,1`, it
-took 3524 s (58.7 minutes) of wall time and 110.7 minutes of CPU, with every configuration
-ending SIGNOFF PASS except alkor_dac, which ended SIGNOFF OPEN on the skew row of its first
-drawing. Other jobs ran on the remaining cores during that run. On a fresh clone of commit 45e4c09,
-with the DAC drivers redrawn, on 8 cores and an empty HOME, it took 1350 s of wall time and
-109.8 minutes of CPU, with every configuration ending SIGNOFF PASS and `signoff/pending`
-empty. The aim is about 150 CPU minutes, so that a 2-core machine stays well inside CI's 120
-minutes.
+A conversion bench run simulates alkor_top with the controller in d_cosim from power-up
+until valid falls after the first conversion, in steps of up to 10 ns between the edges. At
+the slow corner and +0.6 V it took 200 s of CPU from a discharged integrator, against 255 s
+in steps of up to 2 ns, and 234 s from power-up with a zero held, where the count starts 37
+clocks later. These were single runs on one thread on a shared machine. The lin bench, in
+steps of up to 10 ns, takes about 2 minutes a corner, a third of its time in 2 ns steps. The
+model bench's 4096-level DNL sweep takes about 2.5 minutes of CPU a corner in Icarus.
+
+`.ci/run` on a fresh clone of commit 2d52a8b, on 8 cores with an empty HOME, took 1378 s of
+wall time and 129.5 minutes of CPU (user and system), with every configuration ending
+SIGNOFF PASS, `signoff/pending` empty and 306 tests passed. Its signoff run of
+`signoff/alkor.toml` runs 18 conversions, and the conversion, model and lin benches take
+most of its time. On a fresh clone of commit 8c9c992, with all five blocks drawn and held to
+2 cores with `taskset -c 0,1`, CI took 3524 s (58.7 minutes) of wall time for 110.7 minutes
+of CPU, with other jobs on the remaining cores. The aim is about 150 CPU minutes, so that a
+2-core machine stays well inside CI's 120 minutes.
