@@ -75,9 +75,9 @@ clocks after reset, after the search and after a conversion that ends over range
 clipped integrator holds the bit, so a count that starts before the bit has changed since
 that wait began starts again at the bit's first change, once the integrator is back in its
 range. The first clock of the wait is not compared, because after reset its bit may still
-be the one that the flip-flop held while the clock was stopped. The first conversion after
-reset therefore starts counting 34 clocks after reset from a discharged integrator, and
-later from a clipped one. An input over range gives a conversion every 1056 clocks with
+be the one that the flip-flop held while the clock was stopped. With cal_en low the first
+conversion therefore counts from the 34th clock after reset from a discharged integrator,
+and later from a clipped one. An input over range gives a conversion every 1056 clocks with
 overrange high.
 
 ## Results
