@@ -862,7 +862,6 @@ module ctrl_tb;
         over_range_case("over range x -0.60 before calibration", -0.6, -0.6);
         over_range_case("over range x 1.60 until release", 1.6, 0.5);
 
-        // over range, then +0.6 V during conversions
         // over range, then back in range in the wait before conversion 3 or in its window, which
         // starts 32 clocks after conversion 2; near full scale the integrator takes 220 clocks to
         // come back
